@@ -1,0 +1,52 @@
+lpf ac bench
+* ---------------------------------------------------------------------------
+* ac.sp  corner frequency of each range at three inputs
+* ---------------------------------------------------------------------------
+
+.include ../spice/lpf_top.spice
+
+.param inlev=055 rsel=0
+
+* supplies
+vsup   vdd    0    {vdd}
+vref   vref   0    {vdd}
+
+* IBIAS from a reference with 1 GOhm output resistance
+iref   vref   nref {ibias}
+rrefo  nref   vref 1g
+rref   nref   ibias 10k
+cref   ibias  0    1p
+
+* bridge, 5 kOhm source
+vin    insrc  0    dc {inlev*10m} ac 1
+rin    insrc  in   5k
+
+* range pin, 10 kOhm
+vrng   rsrc   0    dc {rsel*vdd}
+rrng   rsrc   range 10k
+
+xdut   vdd 0 in out ibias range lpf_top
+
+* converter input
+cload  out    0    10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let rs = 0
+foreach rname low high
+  foreach lev 040 055 070
+    alterparam rsel = $&rs
+    alterparam inlev = $lev
+    reset
+    op
+    ac dec 40 0.01 10k
+    let g = mag(v(out)/v(insrc))
+    wrdata ac_{$rname}_{$lev}.dat g
+  end
+  let rs = rs + 1
+end
+.endc
+
+.end

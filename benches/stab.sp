@@ -1,0 +1,102 @@
+lpf stab bench
+* ---------------------------------------------------------------------------
+* stab.sp  buffer and filter loop phase margins
+* ---------------------------------------------------------------------------
+* The top cell is rebuilt from its leaf cells with OUT split into three: the
+* buffer's own input (outb) and the OTA's input (outc) each hang off OUT
+* through a 0 V probe. A probe drives a gate, so voltage injection there
+* measures the loop gain exactly. The phase at unity gain is taken in
+* (-360, 0] degrees, so a loop past -180 degrees reads as a negative margin.
+
+.param inlev=040 rsel=0 probe_buf=0 probe_lpf=0
+
+* supplies
+vsup   vdd    0    {vdd}
+vref   vref   0    {vdd}
+
+* IBIAS from a reference with 1 GOhm output resistance
+iref   vref   nref {ibias}
+rrefo  nref   vref 1g
+rref   nref   ibias 10k
+cref   ibias  0    1p
+
+* bridge, 5 kOhm source
+vin    insrc  0    dc {inlev*10m}
+rin    insrc  in   5k
+
+* range pin, 10 kOhm
+vrng   rsrc   0    dc {rsel*vdd}
+rrng   rsrc   range 10k
+
+* leaf cells, wired as in lpf_top
+xbias  vdd 0 ibias tail ib                   lpf_bias
+xcore  0 tail in outc dl dr gxl gxr ol vint  lpf_core
+xpmir  vdd ol vint                           lpf_pmir
+xrsw   vdd 0 range dl dr gxl gxr             lpf_rsw
+xcap   vint 0                                lpf_cap
+xbuf   vdd 0 vint outb out ib                lpf_buf
+
+* probes
+vpbuf  outb   out  dc 0 ac {probe_buf}
+vplpf  outc   out  dc 0 ac {probe_lpf}
+
+* wire loads as in lpf_top
+cw_tail  tail  0  15f
+cw_ib    ib    0  10f
+cw_dl    dl    0  20f
+cw_dr    dr    0  20f
+cw_gxl   gxl   0  30f
+cw_gxr   gxr   0  30f
+cw_ol    ol    0  15f
+cw_vint  vint  0  30f
+cw_out   out   0  40f
+cw_in    in    0  20f
+cw_range range 0  10f
+
+* converter input
+cload  out    0    10p
+
+.control
+set num_threads=1
+foreach lev 040 070
+
+  * buffer as a follower into 10 pF
+  alterparam inlev = $lev
+  alterparam rsel = 1
+  alterparam probe_buf = 1
+  alterparam probe_lpf = 0
+  reset
+  ac dec 40 1 10meg
+  let loop = -v(out) / v(outb)
+  let loop_mag = mag(loop)
+  let loop_deg = 180 / pi * ph(loop)
+  meas ac f_unity when loop_mag = 1 fall = 1
+  meas ac deg_unity find loop_deg at = f_unity
+  if deg_unity > 0
+    let deg_unity = deg_unity - 360
+  end
+  let buf_pm_deg = 180 + deg_unity
+  print buf_pm_deg
+
+  * filter loop, each range
+  foreach range 0 1
+    alterparam rsel = $range
+    alterparam probe_buf = 0
+    alterparam probe_lpf = 1
+    reset
+    ac dec 40 0.01 1meg
+    let loop = -v(out) / v(outc)
+    let loop_mag = mag(loop)
+    let loop_deg = 180 / pi * ph(loop)
+    meas ac f_unity when loop_mag = 1 fall = 1
+    meas ac deg_unity find loop_deg at = f_unity
+    if deg_unity > 0
+      let deg_unity = deg_unity - 360
+    end
+    let lpf_pm_deg = 180 + deg_unity
+    print lpf_pm_deg
+  end
+end
+.endc
+
+.end

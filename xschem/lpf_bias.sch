@@ -1,0 +1,50 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+lpf_bias.sch  IBIAS mirrors, pair tail and buffer bias
+------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=IBIAS}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=TAIL}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=IB}
+
+T {IBIAS diode, ten 2/8 units at 10 nA} 0 -470 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -380 0 0 {name=MN0[9:0] L=8 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -410 0 1 {name=l1 lab=IBIAS}
+C {lab_pin.sym} -20 -380 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 -350 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -380 0 1 {name=l4 lab=VSS}
+
+T {one unit, 10 nA to the tail diode} 300 -470 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MN1 L=8 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -410 0 1 {name=l5 lab=PB}
+C {lab_pin.sym} 280 -380 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 320 -350 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 -380 0 1 {name=l8 lab=VSS}
+
+T {five units, 50 nA sunk from the buffer} 600 -470 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -380 0 0 {name=MN2[4:0] L=8 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -410 0 1 {name=l9 lab=IB}
+C {lab_pin.sym} 580 -380 0 0 {name=l10 lab=IBIAS}
+C {lab_pin.sym} 620 -350 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 620 -380 0 1 {name=l12 lab=VSS}
+
+T {tail diode, W/L 20 keeps it weakly inverted} 0 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP0 L=4 W=80 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} -20 -150 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 20 -120 0 1 {name=l15 lab=PB}
+C {lab_pin.sym} 20 -150 0 1 {name=l16 lab=VDD}
+
+T {tail source, 10 nA, saturated at 0.12 V
+(ss, -40 C, IN at 0.70 V)} 300 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP1 L=4 W=80 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -180 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 280 -150 0 0 {name=l18 lab=PB}
+C {lab_pin.sym} 320 -120 0 1 {name=l19 lab=TAIL}
+C {lab_pin.sym} 320 -150 0 1 {name=l20 lab=VDD}

@@ -1,0 +1,67 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -540 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -520 0 0 {name=p3 lab=INP}
+C {ipin.sym} -300 -500 0 0 {name=p4 lab=INN}
+C {opin.sym} -300 -480 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -300 -460 0 0 {name=p6 lab=IB}
+T {--------------------------------------------------
+lpf_buf.sch   output buffer, two-stage Miller
+--------------------------------------------------} -300 -760 0 0 0.4 0.4 {}
+T {bias diode, 50 nA unit, L=8 for matching} -40 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MB L=8 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=IB}
+C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=VDD}
+T {tail, one unit, 50 nA} 360 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MT L=8 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -530 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 380 -500 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 420 -470 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 420 -500 0 1 {name=l8 lab=VDD}
+T {load, 10 units, 500 nA for p2 at 10 pF} 1160 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=M6[9:0] L=8 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -530 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 1180 -500 0 0 {name=l10 lab=IB}
+C {lab_pin.sym} 1220 -470 0 1 {name=l11 lab=OUT}
+C {lab_pin.sym} 1220 -500 0 1 {name=l12 lab=VDD}
+T {input pair, lvt for 0.70 V at ss} 360 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M1 L=4 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=INN}
+C {lab_pin.sym} 420 -270 0 1 {name=l15 lab=N1}
+C {lab_pin.sym} 420 -300 0 1 {name=l16 lab=TAIL}
+T {W/L 1/4 lifts TAIL for 0.40 V at ff} 760 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M2 L=4 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l17 lab=TAIL}
+C {lab_pin.sym} 780 -300 0 0 {name=l18 lab=INP}
+C {lab_pin.sym} 820 -270 0 1 {name=l19 lab=N2}
+C {lab_pin.sym} 820 -300 0 1 {name=l20 lab=TAIL}
+T {mirror, weak inversion keeps N1 low} 360 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M3 L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 1 {name=l21 lab=N1}
+C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=N1}
+C {lab_pin.sym} 420 -70 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 -100 0 1 {name=l24 lab=VSS}
+T {mirror, same unit as M3} 760 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M4 L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l25 lab=N2}
+C {lab_pin.sym} 780 -100 0 0 {name=l26 lab=N1}
+C {lab_pin.sym} 820 -70 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 820 -100 0 1 {name=l28 lab=VSS}
+T {gain stage, 10 units, small load on N2} 1160 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M5[9:0] L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l29 lab=OUT}
+C {lab_pin.sym} 1180 -100 0 0 {name=l30 lab=N2}
+C {lab_pin.sym} 1220 -70 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1220 -100 0 1 {name=l32 lab=VSS}
+T {Miller, 1.5 pF for 40 kHz UGB} 1160 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CC W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 1 {name=l33 lab=N2}
+C {lab_pin.sym} 1200 -270 0 1 {name=l34 lab=OUT}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+lpf_pmir.sch  1:1 PMOS mirror of series stacks
+------------------------------------------------------------} -400 -460 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=OL}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=VINT}
+
+T {diode stack on OL, four 2/8 units in series
+long stack for DIBL and matching at 40 pA} 0 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MDL[3:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -290 0 1 {name=l1 lab=VDD,dl_[2:0]}
+C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=OL}
+C {lab_pin.sym} 20 -230 0 1 {name=l3 lab=dl_[2:0],OL}
+C {lab_pin.sym} 20 -260 0 1 {name=l4 lab=VDD}
+
+T {output stack on VINT, same four units} 300 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -260 0 0 {name=MOR[3:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -290 0 1 {name=l5 lab=VDD,or_[2:0]}
+C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=OL}
+C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=or_[2:0],VINT}
+C {lab_pin.sym} 320 -260 0 1 {name=l8 lab=VDD}
