@@ -13,6 +13,7 @@ C {iopin.sym} -300 -460 0 0 {name=p6 lab=IB}
 T {--------------------------------------------------
 lpf_buf.sch   output buffer, two-stage Miller
 --------------------------------------------------} -300 -760 0 0 0.4 0.4 {}
+T {typed out by xschem/gen/lpf_buf_sch.py} -300 -640 0 0 0.25 0.25 {}
 T {bias diode, 50 nA unit, L=8 for matching} -40 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MB L=8 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=VDD}

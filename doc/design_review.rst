@@ -1,0 +1,86 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings against the lpf plan
+.. ---------------------------------------------------------------------------
+
+1. Findings
+===========
+
+The plan was reviewed before any design work, by hand calculation against the
+SKY130 model cards and short runs of single devices. The table below keeps each
+finding that held, the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Pair headroom at ss, 1.62 V, -40 C with IN at 0.70 V. A pfet_01v8 pair
+       of W/L 0.5 at 7 nA needs V_SG of 1.06 V, so TAIL would sit above VDD.
+       A pfet_01v8 buffer input fails the same way at VINT of 0.70 V.
+     - blocks fc, thd and function at ss_cold
+     - Pair of W/L 200 a side at 5 nA (V_SG 0.78 V there), n-well on TAIL,
+       tail source of W/L 20 in weak inversion. Buffer input pair is
+       pfet_01v8_lvt. The pair cannot be in moderate inversion at this corner
+       (see R7).
+     - func and thd rows at ss_cold (the thd sine peaks at 0.70 V); ac at IN
+       of 0.40, 0.55 and 0.70 V; stab at IN of 0.40 and 0.70 V
+   * - R2
+     - Range ratio set by transparent series units. A column of series units
+       in the kit's BSIM4 cards carries less than 1/P of a unit's current, and
+       the error moves with temperature, so a ratio taken from P alone misses
+       9.5 to 10.5.
+     - blocks fc_ratio
+     - The range is set by how many identical columns conduct, ten or one, so
+       every column runs at the same current in both ranges. The column's
+       departure from 1/P scales both ranges alike and is absorbed by S,
+       chosen from a run of one unit against one column at -40, 27 and 85 C.
+     - fc_ratio at every corner and at -40, 27 and 85 C; the unit-against-column
+       run in the design notes
+   * - R3
+     - Systematic offset from unequal drain voltages. A lone output unit on OL
+       (about 1 V) against one on VINT (0.40 to 0.70 V) differs by several
+       percent through DIBL, 2 to 4 mV at the input, and an unstacked PMOS
+       mirror adds as much again.
+     - degrades function_tt margin, misses the stretch row
+     - Every output path is a column of series units in both ranges, and the
+       PMOS mirror is built of series stacks on both sides.
+     - func at tt with IN at 0.40 V; sys_offset_hot
+   * - R4
+     - ngspice's default gmin of 1 pS across every junction injects 2 to 3 pA
+       into VINT, and the kit's junctions leak about 1.5 pA for a 2 um drain at
+       85 C, which reads as mV of offset in the low range.
+     - degrades margin, misses the stretch row
+     - gmin is 1e-15 in the configuration's spice options, with the reason
+       beside it. Every MOS carries ad, as, pd and ps, and the drains on OL
+       and VINT are alike.
+     - offset and func in the low range at ff_hot
+   * - R5
+     - Range change with transparent units moves pC of strong-inversion
+       charge, and a slow edge can overlap the pull-down and the pass switch,
+       joining a gate line to VSS.
+     - degrades margin (glitch only)
+     - Switched gates move between the gate line and VSS in weak inversion,
+       on non-overlapping phases that never join a gate line to VSS.
+     - glitch_mv printed by func at every range change
+   * - R6
+     - The offset budget cited the equation for the linearised pair and counted
+       the divider variance twice.
+     - cosmetic
+     - Offset budgeted from equation (14) of the series-parallel OTA paper,
+       with (1/S + 1/N_out) for each divider.
+     - offset_sigma rows
+   * - R7
+     - The plan put the pair near the weak-inversion edge of moderate
+       inversion (inversion coefficient 0.1 to 0.3). A pfet_01v8 of W/L 200
+       at 5 nA is far below that, and no row checks the inversion level.
+     - wrong figure in the datasheet; the specification's moderate inversion
+       is unmet
+     - The inversion coefficient is measured from the device's gm/ID curve
+       (about 0.004 at tt, 27 C) and printed in the datasheet. Moderate
+       inversion stays on the pending list as unmet.
+     - the gm/ID run in the design notes; pending row pair_moderate_inversion

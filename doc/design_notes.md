@@ -1,0 +1,90 @@
+<!-- ------------------------------------------------------------------------
+     design_notes.md  design failures, causes and fixes
+     ------------------------------------------------------------------------ -->
+
+# lpf design notes
+
+Each entry records a failure met while designing, with its cause and its fix.
+Figures come from schematic runs at tt, 1.8 V, 27 C unless a corner is named.
+
+## 1. Device runs
+
+### 1.1 Input pair inversion level
+
+A run of one pair unit (pfet_01v8, W = 20 um, L = 1 um, source and n-well
+together) swept V_SG at tt, 27 C and took the specific current where gm/ID falls
+to 0.618 of its weak-inversion plateau (IC = 1 in the EKV sense). The plateau is
+30.3 per volt, the specific current is 112 nA for the unit (5.6 nA a square),
+and the unit's 0.5 nA working current gives an inversion coefficient of about
+0.004, with gm/ID at 95 % of the plateau. The pair is therefore in deep weak
+inversion, not at the edge of moderate inversion. Moderate inversion
+(IC of 0.1 or more) would need about 1.1 uA a side at this W/L, or a W/L near
+1 that fails the headroom of section 1.2. It stays on the pending list.
+
+### 1.2 Pair headroom
+
+The same device type at 4.5 nA and W/L 100, source and n-well together, gave
+V_SG of 0.806 V at ss, -40 C and 0.794 V at tt, -40 C. W/L 200 a side is used,
+so TAIL sits near 1.48 V at ss, 1.62 V, -40 C with IN at 0.70 V.
+
+### 1.3 Tail source
+
+A pfet_01v8 of W = 80 um, L = 4 um mirrored from an equal diode at 10 nA, at ss,
+1.62 V, -40 C, gave 9.87 nA with TAIL at 1.20 V and 9.77 nA at 1.50 V, 1 %
+over the input span. A W = 40 um, L = 8 um device sits in moderate inversion
+and lost 8 % over the same span, so it was not used.
+
+### 1.4 One unit against one column (chooses S)
+
+A diode-connected divider unit (nfet_01v8, W = 0.5 um, L = 4 um) at 0.18 nA
+drove the gates of one column of five equal units in series. The table below
+gives the unit's current over the column's, with the column's drain at 0.55 V
+and, in brackets, at 1.0 V.
+
+| Process | -40 C       | 27 C        | 85 C        |
+|---------|-------------|-------------|-------------|
+| tt      | 4.73 (4.64) | 4.42 (4.34) | 4.15 (4.09) |
+| ss      | 4.79 (4.69) | 4.46 (4.38) | 4.18 (4.11) |
+| ff      | 4.68 (4.59) | 4.39 (4.32) | 4.13 (4.07) |
+
+A column of five carries about 1/4.4 of a unit, not 1/5, and the figure falls
+12 % from -40 C to 85 C. It scales both ranges alike, so the ratio is kept. With
+S = 28 the copy factor is about 124 in the low range and 12.4 in the high one,
+which places the corners near 9.8 Hz and 99 Hz at tt, 27 C.
+
+## 2. Failures
+
+### 2.1 High range corner 12 % above Gm / (2 pi C)
+
+The first core used the plan's units (W = 2 um, L = 8 um, P = 10, S = 14). Its
+low-range corner was 10.2 Hz, as its transconductance gave, but the high-range
+corner was 115 Hz against 103 Hz from Gm / (2 pi C), a ratio of 11.2.
+
+Cause: the transconductance has a pole near 600 Hz in both ranges. Each
+column runs at about 40 pA, so each inner node of the series stack has a
+conductance near 1.6 nS against several fF of junction and overlap
+capacitance, and ten such nodes in series delay the output current by about
+0.3 ms. In the low range that pole is 60 times fc, in the high range only 6
+times, and the closed loop peaks.
+
+Fix: five units a column of W = 0.5 um, L = 4 um, which cuts the inner
+nodes to four and their capacitance about fourfold, and S = 28 to keep the
+copy factor. The ratio fell to 10.10 in a run of the core alone. A column of
+four W = 1 um units gave 10.25 and a column of five W = 1, L = 8 units 10.32.
+The low-range matching cost is about 1 mV of offset sigma on each side, inside
+the budget.
+
+### 2.2 Buffer output mirror at half its current
+
+In an early buffer cut, one pfet_01v8 of W = 16 um mirrored from a W = 2 um
+diode gave only 0.52 times its nominal current. The narrow diode and the wide
+output device sit at different points of the kit's width binning. The load
+and gain stages were rebuilt as instance arrays of the diode's own unit.
+
+### 2.3 Phase margin read as 425 degrees
+
+The first stab bench unwrapped the buffer's loop phase from 1 Hz. Below fc the
+filter loop closes around the buffer too, the phase starts near +90 degrees,
+and the unwrapped phase at unity gain came out 360 degrees high. The phase at
+unity gain is now taken in (-360, 0] degrees, so a loop past -180 degrees reads
+as a negative margin and fails.
