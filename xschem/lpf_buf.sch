@@ -32,26 +32,26 @@ C {lab_pin.sym} 1220 -530 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 1180 -500 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 1220 -470 0 1 {name=l11 lab=OUT}
 C {lab_pin.sym} 1220 -500 0 1 {name=l12 lab=VDD}
-T {input pair, lvt for 0.70 V at ss} 360 -380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M1 L=4 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, lvt for 0.70 V at ss, 64 um2 against 1/f noise} 360 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M1 L=16 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 420 -270 0 1 {name=l15 lab=N1}
 C {lab_pin.sym} 420 -300 0 1 {name=l16 lab=TAIL}
 T {W/L 1/4 lifts TAIL for 0.40 V at ff} 760 -380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M2 L=4 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M2 L=16 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 780 -300 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 820 -270 0 1 {name=l19 lab=N2}
 C {lab_pin.sym} 820 -300 0 1 {name=l20 lab=TAIL}
-T {mirror, weak inversion keeps N1 low} 360 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M3 L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, weak inversion keeps N1 low, 16 um2 against 1/f noise} 360 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M3 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l21 lab=N1}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=N1}
 C {lab_pin.sym} 420 -70 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -100 0 1 {name=l24 lab=VSS}
 T {mirror, same unit as M3} 760 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M4 L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M4 L=4 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l25 lab=N2}
 C {lab_pin.sym} 780 -100 0 0 {name=l26 lab=N1}
 C {lab_pin.sym} 820 -70 0 1 {name=l27 lab=VSS}

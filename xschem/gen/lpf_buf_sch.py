@@ -12,10 +12,10 @@ MOS = [
     ('pfet_01v8', 'MB', 0, -500, 'IB', 'IB', 'VDD', 'VDD', 4, 8, 'pfet_01v8', 'bias diode, 50 nA unit, L=8 for matching'),
     ('pfet_01v8', 'MT', 400, -500, 'TAIL', 'IB', 'VDD', 'VDD', 4, 8, 'pfet_01v8', 'tail, one unit, 50 nA'),
     ('pfet_01v8', 'M6[9:0]', 1200, -500, 'OUT', 'IB', 'VDD', 'VDD', 4, 8, 'pfet_01v8', 'load, 10 units, 500 nA for p2 at 10 pF'),
-    ('pfet_01v8_lvt', 'M1', 400, -300, 'N1', 'INN', 'TAIL', 'TAIL', 1, 4, 'pfet_01v8_lvt', 'input pair, lvt for 0.70 V at ss'),
-    ('pfet_01v8_lvt', 'M2', 800, -300, 'N2', 'INP', 'TAIL', 'TAIL', 1, 4, 'pfet_01v8_lvt', 'W/L 1/4 lifts TAIL for 0.40 V at ff'),
-    ('nfet_01v8', 'M3', 400, -100, 'N1', 'N1', 'VSS', 'VSS', 2, 2, 'nfet_01v8', 'mirror, weak inversion keeps N1 low'),
-    ('nfet_01v8', 'M4', 800, -100, 'N2', 'N1', 'VSS', 'VSS', 2, 2, 'nfet_01v8', 'mirror, same unit as M3'),
+    ('pfet_01v8_lvt', 'M1', 400, -300, 'N1', 'INN', 'TAIL', 'TAIL', 4, 16, 'pfet_01v8_lvt', 'input pair, lvt for 0.70 V at ss, 64 um2 against 1/f noise'),
+    ('pfet_01v8_lvt', 'M2', 800, -300, 'N2', 'INP', 'TAIL', 'TAIL', 4, 16, 'pfet_01v8_lvt', 'W/L 1/4 lifts TAIL for 0.40 V at ff'),
+    ('nfet_01v8', 'M3', 400, -100, 'N1', 'N1', 'VSS', 'VSS', 4, 4, 'nfet_01v8', 'mirror, weak inversion keeps N1 low, 16 um2 against 1/f noise'),
+    ('nfet_01v8', 'M4', 800, -100, 'N2', 'N1', 'VSS', 'VSS', 4, 4, 'nfet_01v8', 'mirror, same unit as M3'),
     ('nfet_01v8', 'M5[9:0]', 1200, -100, 'OUT', 'N2', 'VSS', 'VSS', 2, 2, 'nfet_01v8', 'gain stage, 10 units, small load on N2'),
 ]
 

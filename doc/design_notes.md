@@ -88,3 +88,19 @@ filter loop closes around the buffer too, the phase starts near +90 degrees,
 and the unwrapped phase at unity gain came out 360 degrees high. The phase at
 unity gain is now taken in (-360, 0] degrees, so a loop past -180 degrees reads
 as a negative margin and fails.
+
+### 2.4 Low-range noise 72 uVrms at tt
+
+With the first buffer in place the noise bench gave 71.8 uVrms at tt and
+74.8 uVrms at ff_hot, against 56 uVrms with a scratch buffer of larger input
+devices.
+
+Cause: the OTA senses OUT, so the buffer's own noise reaches OUT high-passed
+at fc, and in the low range nearly all of it between 10 Hz and 1 kHz appears
+at the output. The buffer's input pair (W = 1 um, L = 4 um) and mirror
+(W = 2 um, L = 2 um) were small, and their 1/f noise dominated.
+
+Fix: the pair went to W = 4 um, L = 16 um (same W/L, so the same headroom)
+and the mirror to W = 4 um, L = 4 um (same current density). The noise bench
+then gave 44.3 uVrms at tt and 48.4 uVrms at ff_hot, and the buffer's phase
+margin stayed at 68 degrees or more.
