@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
-.PHONY: all netlist test pytest signoff pending clean
+.PHONY: all deps netlist test pytest signoff pending plots clean
 
 all: netlist
 
@@ -26,11 +26,15 @@ build/xschem/%.spice: xschem/%.sch
 
 .NOTPARALLEL:
 
+# Python packages of the measurements
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # tests
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: deps netlist
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -42,6 +46,11 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# datasheet curves from the last whole sign-off run
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plot_curves.py build/signoff/lpf/spec
 
 clean:
 	rm -rf build

@@ -18,8 +18,12 @@ to 0.618 of its weak-inversion plateau (IC = 1 in the EKV sense). The plateau is
 and the unit's 0.5 nA working current gives an inversion coefficient of about
 0.004, with gm/ID at 95 % of the plateau. The pair is therefore in deep weak
 inversion, not at the edge of moderate inversion. Moderate inversion
-(IC of 0.1 or more) would need about 1.1 uA a side at this W/L, or a W/L near
-1 that fails the headroom of section 1.2. It stays on the pending list.
+(IC of 0.1 or more) needs about 110 nA a side at this W/L, or W/L near 9 at
+5 nA. Either raises V_SG by about n UT ln 22, near 80 mV at -40 C, which puts
+TAIL 60 mV below VDD at ss, 1.62 V, -40 C with IN at 0.70 V and leaves the tail
+source out of saturation. A level shift between IN and the pair's gates would
+be needed. No such circuit has been tried, so moderate inversion stays on the
+pending list as unmet.
 
 ### 1.2 Pair headroom
 

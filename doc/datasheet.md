@@ -1,0 +1,128 @@
+<!-- ------------------------------------------------------------------------
+     datasheet.md  lpf smoothing filter datasheet
+     ------------------------------------------------------------------------ -->
+
+# lpf: 10 Hz / 100 Hz series-parallel Gm-C smoothing filter, SKY130
+
+## 1. Description
+
+lpf is a first-order, unity-gain Gm-C low-pass filter for the bridge channels of
+pressure and flow transmitters. Its corner is 10 Hz or 100 Hz, chosen by the
+RANGE pin, and its integrating capacitor is on chip. It runs from 1.62 V to
+1.98 V and from -40 C to 85 C, draws 0.75 uA including its 100 nA reference,
+and drives a converter's 10 pF input.
+
+A symmetrical OTA with a pfet_01v8 input pair charges a 20 pF cap_mim_m3_1
+capacitor. Its transconductance is divided by series-parallel current copiers
+of identical nfet_01v8 units, as in "NanoWatt, sub-nS OTAs, with sub-10mV input
+offset, using series-parallel current copiers" (Arnaud, Fiorelli and
+Galup-Montoro, sections II and III). A two-stage Miller buffer copies the
+capacitor's voltage to OUT, and the OTA senses OUT, so the buffer's offset and
+1/f noise stay inside the loop.
+
+The range pin changes the copy factor by counting conducting columns. Each
+divider has 28 diode-connected units on its gate line and ten identical columns
+of five series units. One column always conducts. The other nine take their
+gates from a switched line that joins the gate line in the high range and sits
+at VSS in the low range. Every column runs at the same current in both ranges,
+so the ratio of the two corners is set by the count of ten.
+
+## 2. Block diagram
+
+```
+ IN ----> INP  [ lpf_core: pfet pair -> DL, DR -> nfet SP dividers ] --OL--> [ lpf_pmir ] --+
+          INN <-------------------------------------------------+                |          |
+                                                                |             VINT <--------+
+ IBIAS -> [ lpf_bias ] --TAIL--> pair tail                       |                |
+                       --IB----> [ lpf_buf ] <-------------------|-------- VINT --+-- [ lpf_cap ] -- VSS
+                                      |                          |
+                                      +------------> OUT --------+------> converter, 10 pF
+ RANGE -> [ lpf_rsw ] --GXL, GXR--> gates of the nine switched columns
+```
+
+## 3. Pins
+
+The top cell lpf_top has the pins below.
+
+| Pin   | Type       | Range            | Notes                                 |
+|-------|------------|------------------|---------------------------------------|
+| VDD   | supply     | 1.62 V to 1.98 V | -40 C to 85 C                         |
+| VSS   | ground     | 0 V              |                                       |
+| IN    | analog in  | 0.40 V to 0.70 V | gate of the input pair                |
+| OUT   | analog out | 0.40 V to 0.70 V | drives 10 pF                          |
+| IBIAS | current in | 100 nA           | into the pin, sets every bias         |
+| RANGE | 1.8 V CMOS | 0 or 1           | 0 selects 10 Hz, 1 selects 100 Hz     |
+
+## 4. Electrical characteristics
+
+The figures below come from one whole run of `signoff run signoff/lpf.toml` on
+the schematic (xschem netlists with estimated wire loads, no layout). The
+corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors
+and capacitors, and ff at 1.98 V and 85 C with low ones. The fc rows also run
+at -40 C, 27 C and 85 C at every corner, and the offset sigma is taken over 30
+fixed-seed mismatch samples at tt.
+
+| Parameter                                   | Limit          | Typical | Worst  | Worst at         | Unit  |
+|---------------------------------------------|----------------|---------|--------|------------------|-------|
+| Low-range corner, IN 0.40 to 0.70 V         | 6 to 16        | 9.87    | 7.64   | ss_cold, 85 C    | Hz    |
+|                                             |                |         | 12.34  | ff_hot, -40 C    | Hz    |
+| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 100.0   | 77.2   | ss_cold, 85 C    | Hz    |
+|                                             |                |         | 125.2  | ff_hot, -40 C    | Hz    |
+| High-to-low corner ratio                    | 9.5 to 10.5    | 10.13   | 10.15  | ff_hot, 27 C     |       |
+| Offset sigma, low range                     | 5 (stretch 3)  | 2.25    |        | tt               | mV    |
+| Offset sigma, high range                    | 5 (stretch 3)  | 1.60    |        | tt               | mV    |
+| Systematic offset at 85 C (stretch)         | 2              | 1.23    | 1.52   | ff_hot, 85 C     | mV    |
+| THD, 300 mVpp at 20 Hz, high range          | 1              | 0.29    | 0.50   | ss_cold          | %     |
+| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.3    | 48.4   | ff_hot           | uVrms |
+| Supply current with IBIAS, either range     | 3              | 0.75    |        | tt               | uA    |
+| Settled track error, both ranges            | 5 tt, 10 all   | 1.06    | 1.85   | ff_hot           | mV    |
+| Buffer phase margin into 10 pF              | 45 minimum     | 71.3    | 68.2   | ff_hot           | deg   |
+| Filter loop phase margin                    | 45 minimum     | 88.7    | 88.7   | ff_hot           | deg   |
+| Range-change glitch at OUT                  | none           | 1.67    | 1.94   | ff_hot           | mV    |
+
+The model's corner against the transistors' is not yet measured, because the
+model of errors and noise is not built. The glitch figure is printed by the
+func bench at each range change and is held to no limit.
+
+## 5. Typical curves
+
+The frequency response below is the ac bench's run at tt, 27 C with IN at
+0.55 V, from the same sign-off run on the schematic.
+
+![Frequency response of both ranges](ac_response.png)
+
+The output noise density of the low range, from the noise bench at tt in the
+same run, is shown below. Below fc it is 1/f noise of the OTA, and above fc the
+buffer's own noise reaches OUT high-passed by the loop.
+
+![Output noise density, low range](noise_density.png)
+
+Both plots are generated by doc/plot_curves.py (`make plots`).
+
+## 6. Input pair inversion level
+
+The specification asks for the input pair in moderate inversion. The pair is
+sized for headroom instead, and it is in deep weak inversion. Each side is ten
+pfet_01v8 units of W = 20 um and L = 1 um (W/L 200 a side) at 5 nA, with its
+n-well on TAIL, so V_SG stays near 0.78 V at ss, 1.62 V, -40 C with IN at
+0.70 V. A run of one unit at tt, 27 C gave a specific current of 112 nA
+(5.6 nA a square) and so an inversion coefficient near 0.004, with gm/ID at
+95 % of its weak-inversion plateau of 30 per volt. Moderate inversion is listed
+as unmet in signoff/pending.
+
+## 7. Sizes
+
+The devices of each block and their sizes are given below. The reason for each
+size is written beside the device in its schematic.
+
+| Block    | Devices                                                                            |
+|----------|------------------------------------------------------------------------------------|
+| lpf_core | pair 2 x 10 pfet_01v8 20/1; dividers 2 x 28 input and 2 x 50 column nfet_01v8 0.5/4 |
+| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks                                               |
+| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode and source pfet_01v8 80/4         |
+| lpf_rsw  | 32 MOS: input inverters, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 switches |
+| lpf_cap  | 16 cap_mim_m3_1 of 25 um x 25 um, 20 pF                                           |
+| lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4, 10-unit output stage, 1.5 pF Miller MIM  |
+
+No block is drawn yet, so the area is not reported. The integrating capacitor
+alone takes 10,000 um2 of MIM.
