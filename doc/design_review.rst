@@ -37,8 +37,9 @@ finding that held, the fix taken and the run that covers it.
      - blocks fc_ratio
      - The range is set by how many identical columns conduct, ten or one, so
        every column runs at the same current in both ranges. The column's
-       departure from 1/P scales both ranges alike and is absorbed by S,
-       chosen from a run of one unit against one column at -40, 27 and 85 C.
+       departure from 1/P scales both ranges alike and is absorbed by S. S was
+       set from runs of the core, and a run of one unit against one column at
+       -40, 27 and 85 C gives the copy factor and its drift.
      - fc_ratio at every corner and at -40, 27 and 85 C; the unit-against-column
        run in the design notes
    * - R3
@@ -71,8 +72,9 @@ finding that held, the fix taken and the run that covers it.
      - The offset budget cited the equation for the linearised pair and counted
        the divider variance twice.
      - cosmetic
-     - Offset budgeted from equation (14) of the series-parallel OTA paper,
-       with (1/S + 1/N_out) for each divider.
+     - The divider term of equation (14) of the series-parallel OTA paper is
+       (1/S + 1/N_out) for each divider. No budget figure rests on it here,
+       because the offset rows are judged from a 30-sample mismatch run.
      - offset_sigma rows
    * - R7
      - The plan put the pair near the weak-inversion edge of moderate

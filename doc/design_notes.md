@@ -38,7 +38,7 @@ A pfet_01v8 of W = 80 um, L = 4 um mirrored from an equal diode at 10 nA, at ss,
 over the input span. A W = 40 um, L = 8 um device sits in moderate inversion
 and lost 8 % over the same span, so it was not used.
 
-### 1.4 One unit against one column (chooses S)
+### 1.4 One unit against one column
 
 A diode-connected divider unit (nfet_01v8, W = 0.5 um, L = 4 um) at 0.18 nA
 drove the gates of one column of five equal units in series. The table below
@@ -85,9 +85,9 @@ the budget.
 ### 2.2 Buffer output mirror at half its current
 
 In an early buffer cut, one pfet_01v8 of W = 16 um mirrored from a W = 2 um
-diode gave only 0.52 times its nominal current. The narrow diode and the wide
-output device sit at different points of the kit's width binning. The load
-and gain stages were rebuilt as instance arrays of the diode's own unit.
+diode gave only 0.52 times its nominal current. The cause was not traced. The
+load and gain stages were rebuilt as instance arrays of the diode's own unit,
+which gave the nominal current.
 
 ### 2.3 Phase margin read as 425 degrees
 
