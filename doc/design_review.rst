@@ -37,9 +37,8 @@ finding that held, the fix taken and the run that covers it.
      - blocks fc_ratio
      - The range is set by how many identical columns conduct, ten or one, so
        every column runs at the same current in both ranges. The column's
-       departure from 1/P scales both ranges alike and is absorbed by S. S was
-       set from runs of the core, and a run of one unit against one column at
-       -40, 27 and 85 C gives the copy factor and its drift.
+       departure from 1/P scales both ranges alike and is absorbed by S, which
+       follows from a run of one unit against one column at -40, 27 and 85 C.
      - fc_ratio at every corner and at -40, 27 and 85 C; the unit-against-column
        run in the design notes
    * - R3

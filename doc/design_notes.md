@@ -52,9 +52,13 @@ and, in brackets, at 1.0 V.
 | ff      | 4.68 (4.59) | 4.39 (4.32) | 4.13 (4.07) |
 
 A column of five carries about 1/4.4 of a unit, not 1/5, and the figure falls
-12 % from -40 C to 85 C. It scales both ranges alike, so the ratio is kept. With
-S = 28 the copy factor is about 124 in the low range and 12.4 in the high one,
-which places the corners near 9.8 Hz and 99 Hz at tt, 27 C. The whole sign-off
+12 % from -40 C to 85 C. It scales both ranges alike, so the ratio is kept.
+
+S follows from the tt, 27 C figure. The pair's gm is near 144 nS (5 nA a side
+at 28.8 per volt, section 1.1), and a low-range corner of 9.5 Hz on 20 pF needs
+1.19 nS, a copy factor of 121. Divided by the column's 4.42 that gives
+S = 27.4, rounded to 28. The copy factor is then about 124 in the low range and
+12.4 in the high one, which places the corners near 9.8 Hz and 99 Hz. The whole sign-off
 run on the schematic gave 9.87 Hz and 100 Hz there, a little above the plan's
 aim of 9.5 Hz and 95 Hz. S was kept at 28 because the low-range corner then
 spans 7.64 Hz to 12.34 Hz over the corners and temperatures, 27 % above the
