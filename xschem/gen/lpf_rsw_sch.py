@@ -12,7 +12,7 @@ def label(x, y, net, right):
     lab_count[0] += 1
     out.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{lab_count[0]} lab={net}}}")
 
-def mos(kind, name, x, y, d, g, s, w, l):
+def mos(name, x, y, d, g, s, w, l):
     out.append(f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 model=nfet_01v8 spiceprefix=X}}")
     label(x + 20, y - 30, d, True)
     label(x - 20, y, g, False)
@@ -31,13 +31,13 @@ def pmos(name, x, y, d, g, s, w, l):
 
 def inverter(tag, x, y, a, z, wp, wn, l):
     pmos("MP" + tag, x, y, z, a, "VDD", wp, l)
-    mos("n", "MN" + tag, x, y + 130, z, a, "VSS", wn, l)
+    mos("MN" + tag, x, y + 130, z, a, "VSS", wn, l)
 
 def nor(tag, x, y, a, b, z, stack):
     pmos(f"MP{tag}A", x, y, stack, a, "VDD", 1, 0.5)
     pmos(f"MP{tag}B", x, y + 130, z, b, stack, 1, 0.5)
-    mos("n", f"MN{tag}A", x, y + 260, z, a, "VSS", 0.42, 0.5)
-    mos("n", f"MN{tag}B", x + 220, y + 260, z, b, "VSS", 0.42, 0.5)
+    mos(f"MN{tag}A", x, y + 260, z, a, "VSS", 0.42, 0.5)
+    mos(f"MN{tag}B", x + 220, y + 260, z, b, "VSS", 0.42, 0.5)
 
 out += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
@@ -72,8 +72,8 @@ for row, (ph, drive, other, y) in enumerate([("JOIN", "RANGE_N", "GROUND", -100)
 # gate-line switches, left and right identical
 text(0, 880, "gate-line switches", 0.4)
 for k, (side, d, g) in enumerate([("L", "DL", "GXL"), ("R", "DR", "GXR")]):
-    mos("n", f"MJ{side}", 60 + 240 * k, 980, d, "JOIN", g, 0.42, 4)
-    mos("n", f"MG{side}", 620 + 240 * k, 980, g, "GROUND", "VSS", 0.84, 4)
+    mos(f"MJ{side}", 60 + 240 * k, 980, d, "JOIN", g, 0.42, 4)
+    mos(f"MG{side}", 620 + 240 * k, 980, g, "GROUND", "VSS", 0.84, 4)
 text(0, 1060, "join, W=0.42 L=4\nIoff about 1 pA at 85 C\nRon far below the gate-line limit")
 text(560, 1060, "ground, W=0.84 L=4\nGX at VSS in under 3 us\nIoff about 1 pA at 85 C")
 
