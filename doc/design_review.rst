@@ -85,3 +85,53 @@ finding that held, the fix taken and the run that covers it.
        (about 0.004 at tt, 27 C) and printed in the datasheet. Moderate
        inversion stays on the pending list as unmet.
      - the gm/ID run in the design notes; pending row pair_moderate_inversion
+   * - R8
+     - Range ratio under mismatch. One column of five 0.5/4 units has a
+       current sigma near 4 %, so with one fixed column a side the ratio's
+       sigma is near 2.8 %, about one part in eight misses 9.5 to 10.5, and
+       fc_ratio took no samples.
+     - blocks fc_ratio on silicon
+     - Four fixed columns a side against 39 in the high range, S = 112. The
+       fourfold fixed area halves the ratio's sigma. The high range lags in
+       its gate line and columns and sits 2.7 % above the count, so 39
+       columns, not 40, centre the ratio near 10.0.
+     - fc_ratio_sampled (30 fixed-seed samples at tt, every sample inside
+       9.5 to 10.5); fc_ratio at every corner; `make mismatch` (300 samples)
+   * - R9
+     - Moderate inversion costs headroom. A pair at an inversion coefficient
+       near 0.1 leaves about 27 mV across the tail at ss, 1.62 V, -40 C with
+       IN at 0.70 V, the tail loses a quarter of its current there, and the
+       fc rows still pass by scaling.
+     - degrades margin, hides a broken tail
+     - Three recorded attempts before drawing, each judged by the rows at
+       ss_cold and by two rows of the project's own.
+     - pair_ic (inversion coefficient at tt, 27 C, at least 0.1); gm_droop
+       (Gm at IN of 0.70 V over 0.55 V at ss_cold, at least 0.95)
+   * - R10
+     - A configuration of kind analog fails a row whose bench holds a listed
+       cell with no layout, so listing the bias or mirror beside the core
+       fails core_gm_ratio at every corner.
+     - blocks core_gm_ratio
+     - signoff/lpf_core.toml lists lpf_core alone. The core bench includes
+       the built netlists of lpf_bias and lpf_pmir as plain files and sets
+       the range by wiring the gate lines.
+     - core_gm_ratio on the extracted core
+   * - R11
+     - The model's integrating capacitance must be measured. One MIM unit
+       moves about 12 % at the cap corners, so a model with the drawn value
+       misses the transistors' corner by 12 % at ss_cold and ff_hot.
+     - blocks model_fc at ss_cold and ff_hot
+     - C_INT with its loads is a parameter of the model measured at the
+       corner from lpf_cap. The model is not built yet.
+     - model_fc at every corner (pending, not built)
+   * - R12
+     - Two model parameters can't be measured as first planned. The core's
+       .noise leaves out the buffer, which reaches OUT through 1 - H(s), and
+       a sweep of VINT gives only one slope and one intercept, so offset and
+       leakage are one current there.
+     - degrades the model's figures
+     - The OTA's and the buffer's noise densities are measured apart, and
+       the model keeps g_o and one offset current at VINT. The model is not
+       built yet.
+     - the model's noise against the noise bench; model_fc at IN of 0.40,
+       0.55 and 0.70 V (pending, not built)
