@@ -90,6 +90,8 @@ let tail_vsd_mv = (v(vdd) - v(tailt)) * 1000
 print tail_vsd_mv
 let id = abs(i(vtailw)) / 2
 set id_op = "$&id"
+let pair_id_na = id * 1e9
+print pair_id_na
 
 ac lin 1 0.1 0.1
 let gm_droop = mag(i(vintt)) / mag(i(vintm))

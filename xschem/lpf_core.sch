@@ -18,14 +18,14 @@ C {ipin.sym} -400 -350 0 0 {name=p8 lab=GXR}
 C {iopin.sym} -400 -320 0 0 {name=p9 lab=OL}
 C {iopin.sym} -400 -290 0 0 {name=p10 lab=VINT}
 
-T {input pair, W/L 200 a side for V_SG under 0.8 V at ss, -40 C
-ten 20/1 units a side, n-well on TAIL} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPL[9:0] L=1 W=20 nf=1 model=pfet_01v8 spiceprefix=X}
+T {input pair, ten 2/1 units a side, n-well on TAIL
+W/L 20 at 6.4 nA for IC 0.11, short L for a low V_SG at ss, -40 C} 0 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPL[9:0] L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=INN}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=DL}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPR[9:0] L=1 W=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPR[9:0] L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 280 -500 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 320 -470 0 1 {name=l7 lab=DR}
