@@ -110,6 +110,9 @@ set id_weak = "$&id"
 ac lin 1 0.1 0.1
 let gm_id = mag(i(vpdrw) - i(vpdlw)) / $id_weak
 set gm_id_weak = "$&gm_id"
+* The EKV reading of the local gm/ID is printed beside pair_ic only. It reads
+* about ten times higher on this kit, because gm/ID already falls 5 % within
+* weak inversion, between 50 pA and 5 nA a side.
 let g = $gm_id_op / $gm_id_weak
 let pair_ic_local = ((2 / g - 1)^2 - 1) / 4
 print pair_ic_local
