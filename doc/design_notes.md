@@ -12,24 +12,22 @@ Figures come from schematic runs at tt, 1.8 V, 27 C unless a corner is named.
 ### 1.1 Input pair inversion level
 
 A run of one pair unit (pfet_01v8, W = 20 um, L = 1 um, source and n-well
-together) swept V_SG at tt, 27 C and took the specific current where gm/ID falls
+together) of the first-cut pair swept V_SG at tt, 27 C and took the specific current where gm/ID falls
 to 0.618 of its weak-inversion plateau (IC = 1 in the EKV sense). The plateau is
 30.3 per volt, the specific current is 112 nA for the unit (5.6 nA a square),
 and the unit's 0.5 nA working current gives an inversion coefficient of about
-0.004, with gm/ID at 95 % of the plateau. The pair is therefore in deep weak
-inversion, not at the edge of moderate inversion. Moderate inversion
-(IC of 0.1 or more) needs about 110 nA a side at this W/L, or W/L near 9 at
-5 nA. Either raises V_SG by about n UT ln 22, near 80 mV at -40 C, which puts
-TAIL 60 mV below VDD at ss, 1.62 V, -40 C with IN at 0.70 V and leaves the tail
-source out of saturation. A level shift between IN and the pair's gates would
-be needed. No such circuit has been tried, so moderate inversion stays on the
-pending list as unmet.
+0.004, with gm/ID at 95 % of the plateau. That pair was in deep weak
+inversion. The estimate at the time was that moderate inversion (IC of 0.1 or
+more) would raise V_SG by about n UT ln 22, near 80 mV at -40 C, and leave the
+tail source out of saturation at ss, 1.62 V, -40 C with IN at 0.70 V. Section
+1.5 gives the attempts that followed and the pair now used.
 
 ### 1.2 Pair headroom
 
 The same device type at 4.5 nA and W/L 100, source and n-well together, gave
-V_SG of 0.806 V at ss, -40 C and 0.794 V at tt, -40 C. W/L 200 a side is used,
-so TAIL sits near 1.48 V at ss, 1.62 V, -40 C with IN at 0.70 V.
+V_SG of 0.806 V at ss, -40 C and 0.794 V at tt, -40 C. The first cut used
+W/L 200 a side, so TAIL sat near 1.48 V at ss, 1.62 V, -40 C with IN at
+0.70 V.
 
 ### 1.3 Tail source
 
@@ -63,6 +61,57 @@ run on the schematic gave 9.87 Hz and 100 Hz there, a little above the plan's
 aim of 9.5 Hz and 95 Hz. S was kept at 28 because the low-range corner then
 spans 7.64 Hz to 12.34 Hz over the corners and temperatures, 27 % above the
 lower limit and 30 % below the upper one.
+
+### 1.5 Input pair in moderate inversion
+
+The pair's inversion coefficient is the half-pair current over the specific
+current, found in the pair bench where gm/ID falls to 0.618 of its plateau at
+a hundredth of the reference. The first-cut pair of ten 20/1 units a side at
+5 nA gave 0.0048 there at tt, 27 C, as in section 1.1. The EKV reading of the
+local gm/ID against the plateau gave 0.059 for the same pair, because the
+kit's gm/ID already falls 5 % between 50 pA and 5 nA a side, so it is printed
+(pair_ic_local) but not used for the row. Headroom is judged by gm_droop, the
+core's transconductance at IN of 0.70 V over that at 0.55 V at ss_cold. The
+first-cut pair gave 0.995 there, with 133 mV across the tail source.
+
+Three pfet_01v8 pairs were tried, each with the tail source (MP1, L = 4 um,
+against an 80/4 diode) set to hold fc at tt. The table below gives the pair
+bench at tt and at ss_cold and the other benches at ss_cold, from
+`signoff sim signoff/lpf.toml BENCH --corner ss_cold` on the schematic with
+the first-cut divider (one fixed column, S = 28). Offset sigma is from 30
+samples at tt.
+
+| Figure                         | Ten 5/4, MP1 104/4 | Ten 5/2, MP1 88/4 | Ten 2/1, MP1 98/4 |
+|--------------------------------|--------------------|-------------------|-------------------|
+| Current a side at tt (nA)      | 6.80               | 5.81              | 6.44              |
+| Inversion coefficient, tt      | 0.156              | 0.094             | 0.115             |
+| gm_droop, ss_cold              | 0.787              | 0.951             | 0.982             |
+| Tail V_SD at IN 0.70 V (mV)    | 27                 | 56                | 85                |
+| fc_low at tt, 27 C (Hz)        | 9.84               | 9.30              | 9.87              |
+| fc_low, ss_cold, -40 C (Hz)    | 5.96 to 7.59       | 6.67 to 7.02      | 7.35 to 7.48      |
+| fc_low, ss_cold, 27 C (Hz)     | 8.44               | 7.98              | 8.48              |
+| fc_high, ss_cold (Hz)          | 60.1 to 87.2       | 67.2 to 80.6      | 74.0 to 86.2      |
+| fc_ratio, ss_cold              | 10.07 to 10.10     | 10.07 to 10.10    | 10.07 to 10.10    |
+| THD, ss_cold (%)               | 0.49               | 0.38              | 0.31              |
+| Noise, ss_cold (uVrms)         | 45.8               | 44.5              | 46.1              |
+| Track error, ss_cold (mV)      | 1.00               | 1.05              | 0.99              |
+| Phase margins, buffer and loop | 73.4, 89.0         | 73.5, 89.1        | 73.6, 89.2        |
+| Offset sigma at tt, low, high  | 2.83, 1.97         | 2.63, 1.91        | 3.20, 2.69        |
+
+The 5/4 pair leaves 27 mV across the tail, which loses a fifth of its
+transconductance at the top of the span, and the low-range corner falls to
+5.96 Hz at ss, -40 C with IN at 0.70 V. The 5/2 pair keeps the tail just
+saturated but stays below an inversion coefficient of 0.1, and its corner sits
+6 % low, because more tail current would take back the droop margin. Units of
+1 um length reach the same inversion coefficient at tt with less V_SG at ss,
+-40 C than longer units of equal W/L. At W/L 25 a side, ten 2.5/1 units gave
+0.104 with 93 mV across the tail, against 0.075 and 43 mV for ten 10/4 units.
+The pair of ten 2/1 units is used. Its smaller gate area raises the offset
+sigma by about 1 mV in each range.
+
+A level shift was not built. A body-to-VSS nfet_01v8_lvt 4/8 follower at
+10 nA drops 0.40 V at ss, -40 C, which leaves its sink at 0 V with IN at
+0.40 V. A native nfet_03v3_nvt follower shifts the gates up.
 
 ## 2. Failures
 
@@ -116,3 +165,42 @@ Fix: the pair went to W = 4 um, L = 16 um (same W/L, so the same headroom)
 and the mirror to W = 4 um, L = 4 um (same current density). The noise bench
 then gave 44.3 uVrms at tt and 48.4 uVrms at ff_hot, and the buffer's phase
 margin stayed at 68 degrees or more.
+
+### 2.5 Range ratio under mismatch
+
+One column of five 0.5/4 units has a current sigma near 4 %, so the first
+cut's single fixed column a side gave the ratio a sigma near 2.8 %. The fixed
+area was raised fourfold in two ways, each tried in the whole filter's ac
+bench at tt with the first-cut pair (`signoff sim signoff/lpf.toml ac`, and a
+scratch copy of the netlists for the variants).
+
+| Divider                                         | Core Gm ratio | fc_ratio, tt, 27 C |
+|-------------------------------------------------|---------------|--------------------|
+| first cut, 1 fixed of 10 columns, 0.5/4, S = 28 |               | 10.13              |
+| 2 fixed of 20 columns, 1/4, S = 56              | 9.98          | 10.29              |
+| as above, 40 pF and twice the tail current      |               | 10.16              |
+| 2 of 20 columns of three 1.5/4, S = 90, 40 pF   |               | 10.14              |
+| 4 fixed of 40 columns, 0.5/4, S = 112           |               | 10.28              |
+| 4 fixed of 39 columns, 0.5/4, S = 112           |               | 10.02              |
+
+Cause: the core's transconductance lags more at the high corner than at the
+low one. The core bench, run in .ac, gave a phase of -2.17 degrees at 100 Hz
+in the high range and -0.61 degrees at 10 Hz in the low range for the 2 of 20
+divider. A lag of phi radians at fc lifts the closed-loop corner by about phi,
+so the high corner rose 3.8 % and the low one 1.1 %. Two parts make the lag.
+The gate line carries the gates of every conducting column, ten times as many
+in the high range, against the diode array's fixed transconductance. The
+columns' own inner nodes have the same delay in both ranges, which is ten
+times larger in phase at the high corner. The inner nodes' junction areas
+made no difference when set to zero. The PMOS mirror's pole follows its
+current and lags both ranges alike.
+
+Fix: four fixed columns a side against 39 conducting columns in the high
+range, all of 0.5/4 units, and S = 112. The DC ratio of the core is then
+9.75 and the corner ratio is centred near 10.0. The lag is a ratio of gate
+capacitance to a transconductance set by the same bias current, so it holds
+over temperature. The 39 columns gave 10.007 to 10.017 at tt, 9.976 to 9.987
+at ss_cold and 10.044 to 10.053 at ff_hot over -40 C to 85 C. A run of 30
+fixed-seed mismatch samples at tt gave 9.72 to 10.23 with a sigma of 0.127.
+A larger capacitor with a larger current cuts the lag too, but doubles the
+MIM area for half the correction.
