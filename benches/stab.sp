@@ -2,11 +2,13 @@ lpf stab bench
 * ---------------------------------------------------------------------------
 * stab.sp  buffer and filter loop phase margins
 * ---------------------------------------------------------------------------
-* The top cell is rebuilt from its leaf cells with OUT split into three: the
-* buffer's own input (outb) and the OTA's input (outc) each hang off OUT
-* through a 0 V probe. A probe drives a gate, so voltage injection there
-* measures the loop gain exactly. The phase at unity gain is taken in
-* (-360, 0] degrees, so a loop past -180 degrees reads as a negative margin.
+* The filter's wiring is used with OUT split into three: the buffer's own
+* input (outb) and the OTA's input (outc) each hang off OUT through a 0 V
+* probe. A probe drives a gate, so voltage injection there measures the
+* loop gain exactly. The phase at unity gain is taken in (-360, 0] degrees,
+* so a loop past -180 degrees reads as a negative margin.
+
+.include ../spice/lpf_top.spice
 
 .param inlev=040 rsel=0 probe_buf=0 probe_lpf=0
 
@@ -28,30 +30,11 @@ rin    insrc  in   5k
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
 
-* leaf cells, wired as in lpf_top
-xbias  vdd 0 ibias tail ib                   lpf_bias
-xcore  0 tail in outc dl dr gxl gxr ol vint  lpf_core
-xpmir  vdd ol vint                           lpf_pmir
-xrsw   vdd 0 range dl dr gxl gxr             lpf_rsw
-xcap   vint 0                                lpf_cap
-xbuf   vdd 0 vint outb out ib                lpf_buf
+xdut   vdd 0 in out outb outc ibias range lpf_filter
 
 * probes
 vpbuf  outb   out  dc 0 ac {probe_buf}
 vplpf  outc   out  dc 0 ac {probe_lpf}
-
-* wire loads as in lpf_top
-cw_tail  tail  0  15f
-cw_ib    ib    0  10f
-cw_dl    dl    0  20f
-cw_dr    dr    0  20f
-cw_gxl   gxl   0  30f
-cw_gxr   gxr   0  30f
-cw_ol    ol    0  15f
-cw_vint  vint  0  30f
-cw_out   out   0  40f
-cw_in    in    0  20f
-cw_range range 0  10f
 
 * converter input
 cload  out    0    10p
