@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
-.PHONY: all deps netlist test pytest signoff pending plots clean
+.PHONY: all deps netlist test pytest signoff pending plots devices clean
 
 all: netlist
 
@@ -51,6 +51,18 @@ test: pytest signoff pending
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plot_curves.py build/signoff/lpf/spec
+
+# device runs behind the design notes, outside CI
+# Each deck loads the kit itself, so its path follows PDK_ROOT.
+DEVICE_DECKS := $(wildcard benches/dev/*.sp)
+
+devices: $(DEVICE_DECKS:benches/dev/%.sp=build/dev/%.log)
+
+build/dev/%.log: benches/dev/%.sp
+	@mkdir -p build/dev
+	sed 's|/opt/pdk|$(PDK_ROOT)|' $< > build/dev/$*.sp
+	cd build/dev && ngspice -b $*.sp > $*.log 2>&1
+	@grep -E '^(diode|[a-z0-9_]+ = )' $@
 
 clean:
 	rm -rf build

@@ -89,9 +89,38 @@ the budget.
 ### 2.2 Buffer output mirror at half its current
 
 In an early buffer cut, one pfet_01v8 of W = 16 um mirrored from a W = 2 um
-diode gave only 0.52 times its nominal current. The cause was not traced. The
-load and gain stages were rebuilt as instance arrays of the diode's own unit,
+diode, both of L = 8 um, gave only 0.52 times its nominal current. The load
+and gain stages were rebuilt as instance arrays of the diode's own unit,
 which gave the nominal current.
+
+Cause: the kit's pfet_01v8 model raises the threshold with width, and a
+mirror of unequal widths copies V_SG, not the current per um. At tt, 27 C
+and L = 8 um, a W = 16 um device needs 42 mV more V_SG than a W = 2 um one
+at the same 25 nA per um. The diode's gm/ID is 15.5 per volt at 50 nA, so
+that step leaves exp(-0.65) = 0.52 of the nominal current.
+
+A device run showed it. A W = 2 um, L = 8 um diode drove outputs of 16 um
+in all at tt, 27 C, each drain held at 0.6 V. The table below gives each
+output's current over eight times the diode's, at three diode currents
+(`make devices` repeats the run).
+
+| Output, 16 um in all                         | 5 nA  | 50 nA | 500 nA |
+|----------------------------------------------|-------|-------|--------|
+| one W = 16 um device                         | 0.48  | 0.51  | 0.73   |
+| eight W = 2 um units                         | 1.00  | 1.00  | 1.00   |
+| four W = 4 um units                          | 0.65  | 0.67  | 0.83   |
+| one W = 16 um device, nf = 8                 | 0.72  | 0.76  | 0.90   |
+| one W = 16 um device, no ad, as, pd, ps      | 0.48  | 0.51  | 0.73   |
+| W = 6.99 um, scaled to 16 um                 | 0.51  | 0.55  | 0.76   |
+| W = 7.01 um, scaled to 16 um                 | 0.51  | 0.55  | 0.76   |
+| extra V_SG of W = 16 um at equal current per um (mV) | 44 | 42 | 38 |
+
+Junction areas play no part, and the model's bin edge at W = 7 um moves the
+current by less than 0.1 %, so the width dependence is continuous in the
+model and not a binning fault. Fingers recover only part of it. The error
+is largest in weak inversion and falls to 0.73 at 500 nA, where gm/ID is
+7.7 per volt. Every current mirror in the design copies between units of
+equal W and L.
 
 ### 2.3 Phase margin read as 425 degrees
 
