@@ -145,3 +145,43 @@ Fix: the pair went to W = 4 um, L = 16 um (same W/L, so the same headroom)
 and the mirror to W = 4 um, L = 4 um (same current density). The noise bench
 then gave 44.3 uVrms at tt and 48.4 uVrms at ff_hot, and the buffer's phase
 margin stayed at 68 degrees or more.
+
+### 2.5 THD at ss_cold nearly twice that at tt
+
+The thd bench gave 0.29 % at tt and 0.50 % at ss_cold. Both meet the 1 %
+limit, but the rise was not expected from the pair alone.
+
+Cause: mostly the cap corner. At ss_cold the MIM capacitors are high, which
+lowers the high-range corner about 12 %, so the pair carries 36.5 mV peak at
+20 Hz instead of 32 mV. The third harmonic of a Gm-C stage grows about as
+(f/fc) cubed, and 1.13 cubed is 1.45. The slow, cold pair adds the rest,
+because its transfer compresses a little sooner. The tail source is not the
+cause, although its headroom is small.
+
+The runs below split the corner. Each is the thd bench in the high range,
+with the pair's drive read as half the peak-to-peak of IN less OUT over the
+last five periods. The kit moves res and cap together, and the design has
+no resistor.
+
+| Process, supply, temperature | Cap     | Pair drive, mV peak | THD, % |
+|------------------------------|---------|---------------------|--------|
+| tt, 1.8 V, 27 C              | nominal | 31.9                | 0.29   |
+| tt, 1.8 V, 27 C              | high    | 36.2                | 0.41   |
+| tt, 1.8 V, -40 C             | nominal |                     | 0.32   |
+| ss, 1.62 V, -40 C            | nominal | 32.2                | 0.36   |
+| ss, 1.62 V, -40 C (ss_cold)  | high    | 36.5                | 0.50   |
+| ss, 1.8 V, -40 C             | high    |                     | 0.47   |
+| ss, 1.62 V, 27 C             | high    |                     | 0.45   |
+
+A DC run of the OTA alone (high range, VINT and the sense of OUT held at
+0.55 V, IN swept) gave a transconductance of 12.4 nS at tt and 12.5 nS at
+ss_cold. At 30 mV of drive the output current was 0.945 of the linear
+figure at tt and 0.933 at ss_cold, and at 40 mV 0.907 and 0.887. In the
+same transient runs the tail carried 10.6 nA at tt and 10.1 nA at ss_cold,
+and moved by 0.4 % and 1.3 % over the sine, with at least 136 mV across the
+tail source at ss_cold. Raising the supply to 1.8 V at ss_cold lowered THD
+only from 0.50 % to 0.47 %.
+
+The runs are repeated with `signoff sim benches/dev/thd_cause.toml
+thd_probe pair_transfer --schematic --corner tt,tt_cap_high,ss_cold_cap_nom,ss_cold`,
+and the rows without drive come from the thd bench with `--at`.
