@@ -152,11 +152,13 @@ The thd bench gave 0.29 % at tt and 0.50 % at ss_cold. Both meet the 1 %
 limit, but the rise was not expected from the pair alone.
 
 Cause: mostly the cap corner. At ss_cold the MIM capacitors are high, which
-lowers the high-range corner about 12 %, so the pair carries 36.5 mV peak at
+lowers the high-range corner by 11 % (89.3 Hz against 100.6 Hz with nominal
+cap, ac bench, IN at 0.55 V, -40 C), so the pair carries 36.5 mV peak at
 20 Hz instead of 32 mV. The third harmonic of a Gm-C stage grows about as
-(f/fc) cubed, and 1.13 cubed is 1.45. The slow, cold pair adds the rest,
-because its transfer compresses a little sooner. The tail source is not the
-cause, although its headroom is small.
+(f/fc) cubed, and 1.13 cubed is 1.43, against 1.41 and 1.39 in the runs
+below. The slow, cold pair adds the rest, because its transfer compresses a
+little sooner. The tail source is not the cause, although its headroom is
+small.
 
 The runs below split the corner. Each is the thd bench in the high range,
 with the pair's drive read as half the peak-to-peak of IN less OUT over the
