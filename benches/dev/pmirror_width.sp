@@ -98,6 +98,9 @@ foreach current 5n 50n 500n
   let gm_id = @m.xdio.xm.msky130_fd_pr__pfet_01v8[gm] / $current
   print vsg_mv gm_id w16_ratio units2_ratio units4_ratio nf8_ratio bare_ratio
   print w7lo_ratio w7hi_ratio dvsg4_mv dvsg7_mv dvsg16_mv
+  let vth2_mv = @m.xdio.xm.msky130_fd_pr__pfet_01v8[vth] * 1000
+  let vth16_mv = @m.xdw16.xm.msky130_fd_pr__pfet_01v8[vth] * 1000
+  print vth2_mv vth16_mv
 end
 .endc
 

@@ -113,9 +113,11 @@ output's current over eight times the diode's, at three diode currents
 | one W = 16 um device, no ad, as, pd, ps      | 0.48  | 0.51  | 0.73   |
 | W = 6.99 um, scaled to 16 um                 | 0.51  | 0.55  | 0.76   |
 | W = 7.01 um, scaled to 16 um                 | 0.51  | 0.55  | 0.76   |
-| extra V_SG of W = 16 um at equal current per um (mV) | 44 | 42 | 38 |
 
-Junction areas play no part, and the model's bin edge at W = 7 um moves the
+In the same run, separate diodes of W = 16 um at eight times the current
+needed 44 mV, 42 mV and 38 mV more V_SG than the W = 2 um diode. The
+model's threshold magnitude was 1018 mV for W = 2 um and 1061 mV for
+W = 16 um at every current. Junction areas play no part, and the model's bin edge at W = 7 um moves the
 current by less than 0.1 %, so the width dependence is continuous in the
 model and not a binning fault. Fingers recover only part of it. The error
 is largest in weak inversion and falls to 0.73 at 500 nA, where gm/ID is
