@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
-.PHONY: all deps netlist test pytest signoff pending plots devices clean
+.PHONY: all deps netlist test pytest signoff pending plots devices crossings mismatch clean
 
 all: netlist
 
@@ -54,7 +54,7 @@ plots:
 
 # device runs behind the design notes, outside CI
 # Each deck loads the kit itself, so its path follows PDK_ROOT.
-DEVICE_DECKS := $(wildcard benches/dev/*.sp)
+DEVICE_DECKS := benches/dev/pmirror_width.sp
 
 devices: $(DEVICE_DECKS:benches/dev/%.sp=build/dev/%.log)
 
@@ -63,6 +63,42 @@ build/dev/%.log: benches/dev/%.sp
 	sed 's|/opt/pdk|$(PDK_ROOT)|' $< > build/dev/$*.sp
 	cd build/dev && ngspice -b $*.sp > $*.log 2>&1
 	@grep -E '^(diode|[a-z0-9_]+ = )' $@
+
+# crossings of process, supply and passives, outside CI
+# Each corner is given its own temperature with --at, because the fc rows
+# would otherwise sweep -40, 27 and 85 C.
+CROSSINGS := ss_cold@-40 ff_hot_low_vdd@85 ss_cold_rc_low@-40 ff_hot_rc_high@85
+
+crossings: deps netlist
+	@mkdir -p build/crossings
+	@{ echo "bench   blocks"; \
+	   echo "idd     lpf_bias (tail and buffer bias, supply current)"; \
+	   echo "ac      lpf_core, lpf_rsw, lpf_cap (corners and ratio)"; \
+	   echo "offset  lpf_pmir (offset through the mirror)"; \
+	   echo "stab    lpf_buf (phase margins)"; } > build/crossings/summary.txt
+	@for entry in $(CROSSINGS); do \
+	  corner=$${entry%@*}; temp=$${entry#*@}; \
+	  signoff sim benches/crossings.toml idd ac offset stab --corner $$corner --at temp=$$temp \
+	    --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  { echo; echo "== $$corner"; grep -E '^(idd|ac|offset|stab|row) ' build/crossings/$$corner.log; } \
+	    >> build/crossings/summary.txt; \
+	done
+	@cat build/crossings/summary.txt
+
+# offset and corner ratio under mismatch at tt, 30 and 300 samples, outside CI
+mismatch: deps netlist
+	@mkdir -p build/mismatch
+	@rm -f build/mismatch/summary.txt
+	@for samples in 30 300; do \
+	  signoff sim benches/mismatch.toml offset ac --corner tt --samples $$samples -j 2 \
+	    --out build/mismatch/samples_$$samples > build/mismatch/samples_$$samples.log 2>&1; \
+	  { echo "== $$samples samples"; \
+	    grep -E '^row (offset_sigma_(low|high)|fc_ratio_sampled),' build/mismatch/samples_$$samples.log; \
+	    grep -E '^(offset|ac) tt mismatch' build/mismatch/samples_$$samples.log; \
+	    $(PYTHON) benches/sample_stats.py build/mismatch/samples_$$samples/spec/values.csv fc_ratio_sampled; \
+	    echo; } >> build/mismatch/summary.txt; \
+	done
+	@cat build/mismatch/summary.txt
 
 clean:
 	rm -rf build

@@ -82,16 +82,28 @@ first. CI runs `bash .ci/run`, which installs the Debian packages it needs and
 then runs `make test`. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one
 bench while designing.
 
+Three more targets are run by hand and never by CI. They are listed below.
+
+| Target         | Runs                                                                     | Output           |
+|----------------|--------------------------------------------------------------------------|------------------|
+| make devices   | the single-device runs behind the design notes                           | build/dev/       |
+| make crossings | each block's shortest bench at crossings of process, supply and passives | build/crossings/ |
+| make mismatch  | the offset and ac benches at tt with 30 and 300 mismatch samples         | build/mismatch/  |
+
+Their configurations live in benches/, outside signoff/, because CI runs every
+configuration in signoff/.
+
 ## 4. Files
 
 The project is laid out as below.
 
-| Path            | Contents                                                          |
-|-----------------|-------------------------------------------------------------------|
-| xschem/         | leaf schematics, one block a file; gen/ holds two schematic generators |
-| spice/          | lpf_top, the top cell with estimated wire loads                   |
-| benches/        | ngspice decks (ac, offset, thd, noise, idd, func, stab) and post scripts |
-| lpf/            | corner, THD and band-noise measurements in Python                 |
-| tests/          | pytest tests of the measurements                                  |
-| signoff/        | sign-off configuration, locked limits and the pending list        |
-| doc/            | datasheet, design notes, design review and plots                  |
+| Path         | Contents                                                                                            |
+|--------------|-----------------------------------------------------------------------------------------------------|
+| xschem/      | leaf schematics, one block a file; gen/ holds two schematic generators                              |
+| spice/       | lpf_top and lpf_filter, the block wiring with estimated wire loads                                  |
+| benches/     | ngspice decks (ac, offset, thd, noise, idd, func, stab), post scripts, crossing and mismatch setups |
+| benches/dev/ | device and probe decks behind the design notes                                                      |
+| lpf/         | corner, THD and band-noise measurements in Python                                                   |
+| tests/       | pytest tests of the measurements                                                                    |
+| signoff/     | sign-off configuration, locked limits and the pending list                                          |
+| doc/         | datasheet, design notes, design review and plots                                                    |
