@@ -138,9 +138,40 @@ the budget.
 ### 2.2 Buffer output mirror at half its current
 
 In an early buffer cut, one pfet_01v8 of W = 16 um mirrored from a W = 2 um
-diode gave only 0.52 times its nominal current. The cause was not traced. The
-load and gain stages were rebuilt as instance arrays of the diode's own unit,
+diode, both of L = 8 um, gave only 0.52 times its nominal current. The load
+and gain stages were rebuilt as instance arrays of the diode's own unit,
 which gave the nominal current.
+
+Cause: the kit's pfet_01v8 model raises the threshold with width, and a
+mirror of unequal widths copies V_SG, not the current per um. At tt, 27 C
+and L = 8 um, a W = 16 um device needs 42 mV more V_SG than a W = 2 um one
+at the same 25 nA per um. The diode's gm/ID is 15.5 per volt at 50 nA, so
+that step leaves exp(-0.65) = 0.52 of the nominal current.
+
+A device run showed it. A W = 2 um, L = 8 um diode drove outputs of 16 um
+in all at tt, 27 C, each drain held at 0.6 V. The table below gives each
+output's current over eight times the diode's, at three diode currents
+(`make devices` repeats the run).
+
+| Output, 16 um in all                         | 5 nA  | 50 nA | 500 nA |
+|----------------------------------------------|-------|-------|--------|
+| one W = 16 um device                         | 0.48  | 0.51  | 0.73   |
+| eight W = 2 um units                         | 1.00  | 1.00  | 1.00   |
+| four W = 4 um units                          | 0.65  | 0.67  | 0.83   |
+| one W = 16 um device, nf = 8                 | 0.72  | 0.76  | 0.90   |
+| one W = 16 um device, no ad, as, pd, ps      | 0.48  | 0.51  | 0.73   |
+| W = 6.99 um, scaled to 16 um                 | 0.51  | 0.55  | 0.76   |
+| W = 7.01 um, scaled to 16 um                 | 0.51  | 0.55  | 0.76   |
+
+In the same run, separate diodes of W = 16 um at eight times the current
+needed 44 mV, 42 mV and 38 mV more V_SG than the W = 2 um diode. The
+model's threshold magnitude was 1018 mV for W = 2 um and 1061 mV for
+W = 16 um at every current. Junction areas play no part, and the model's bin edge at W = 7 um moves the
+current by less than 0.1 %, so the width dependence is continuous in the
+model and not a binning fault. Fingers recover only part of it. The error
+is largest in weak inversion and falls to 0.73 at 500 nA, where gm/ID is
+7.7 per volt. Every current mirror in the design copies between units of
+equal W and L.
 
 ### 2.3 Phase margin read as 425 degrees
 
@@ -166,7 +197,51 @@ and the mirror to W = 4 um, L = 4 um (same current density). The noise bench
 then gave 44.3 uVrms at tt and 48.4 uVrms at ff_hot, and the buffer's phase
 margin stayed at 68 degrees or more.
 
-### 2.5 Range ratio under mismatch
+### 2.5 THD at ss_cold nearly twice that at tt
+
+With the first-cut pair (ten 20/1 units a side), the thd bench gave 0.29 %
+at tt and 0.50 % at ss_cold. Both meet the 1 % limit, but the rise was not
+expected from the pair alone.
+
+Cause: mostly the cap corner. At ss_cold the MIM capacitors are high, which
+lowers the high-range corner by 11 % (89.3 Hz against 100.6 Hz with nominal
+cap, ac bench, IN at 0.55 V, -40 C), so the pair carries 36.5 mV peak at
+20 Hz instead of 32 mV. The third harmonic of a Gm-C stage grows about as
+(f/fc) cubed, and 1.13 cubed is 1.43, against 1.41 and 1.39 in the runs
+below. The slow, cold pair adds the rest, because its transfer compresses a
+little sooner. The tail source is not the cause, although its headroom is
+small.
+
+The runs below split the corner. Each is the thd bench in the high range,
+with the pair's drive read as half the peak-to-peak of IN less OUT over the
+last five periods. The kit moves res and cap together, and the design has
+no resistor.
+
+| Process, supply, temperature | Cap     | Pair drive, mV peak | THD, % |
+|------------------------------|---------|---------------------|--------|
+| tt, 1.8 V, 27 C              | nominal | 31.9                | 0.29   |
+| tt, 1.8 V, 27 C              | high    | 36.2                | 0.41   |
+| tt, 1.8 V, -40 C             | nominal |                     | 0.32   |
+| ss, 1.62 V, -40 C            | nominal | 32.2                | 0.36   |
+| ss, 1.62 V, -40 C (ss_cold)  | high    | 36.5                | 0.50   |
+| ss, 1.8 V, -40 C             | high    |                     | 0.47   |
+| ss, 1.62 V, 27 C             | high    |                     | 0.45   |
+
+A DC run of the OTA alone (high range, VINT and the sense of OUT held at
+0.55 V, IN swept) gave a transconductance of 12.4 nS at tt and 12.5 nS at
+ss_cold. At 30 mV of drive the output current was 0.945 of the linear
+figure at tt and 0.933 at ss_cold, and at 40 mV 0.907 and 0.887. In the
+same transient runs the tail carried 10.6 nA at tt and 10.1 nA at ss_cold,
+and moved by 0.4 % and 1.3 % over the sine, with at least 136 mV across the
+tail source at ss_cold. Raising the supply to 1.8 V at ss_cold lowered THD
+only from 0.50 % to 0.47 %. The pair of section 1.5, with more tail current
+and a larger overdrive, gave 0.31 % at ss_cold.
+
+The runs are repeated with `signoff sim benches/dev/thd_cause.toml
+thd_probe pair_transfer --schematic --corner tt,tt_cap_high,ss_cold_cap_nom,ss_cold`,
+and the rows without drive come from the thd bench with `--at`.
+
+### 2.6 Range ratio under mismatch
 
 One column of five 0.5/4 units has a current sigma near 4 %, so the first
 cut's single fixed column a side gave the ratio a sigma near 2.8 %. The fixed
