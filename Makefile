@@ -90,7 +90,7 @@ mismatch: deps netlist
 	@mkdir -p build/mismatch
 	@rm -f build/mismatch/summary.txt
 	@for samples in 30 300; do \
-	  signoff sim benches/mismatch.toml offset ac --corner tt --samples $$samples -j 2 \
+	  signoff sim signoff/lpf.toml offset ac --corner tt --samples $$samples -j 2 \
 	    --out build/mismatch/samples_$$samples > build/mismatch/samples_$$samples.log 2>&1; \
 	  { echo "== $$samples samples"; \
 	    grep -E '^row (offset_sigma_(low|high)|fc_ratio_sampled),' build/mismatch/samples_$$samples.log; \
