@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
-.PHONY: all deps netlist test pytest signoff pending plots clean
+.PHONY: all deps netlist layout layout-png test pytest signoff pending plots clean
 
 all: netlist
 
@@ -25,6 +25,23 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 
 .NOTPARALLEL:
+
+# layout of lpf_core, drawn by the kit's device generator in Magic
+# The GDS is built, never committed. The picture uses the kit's layer colours.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/lpf_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/lpf_core.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	@grep '^lpf_core:' build/layout/magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/lpf_core.gds $(KLAYOUT_LYP) doc/layout.png
 
 # Python packages of the measurements
 deps:

@@ -18,54 +18,55 @@ C {ipin.sym} -400 -350 0 0 {name=p8 lab=GXR}
 C {iopin.sym} -400 -320 0 0 {name=p9 lab=OL}
 C {iopin.sym} -400 -290 0 0 {name=p10 lab=VINT}
 
-T {input pair, W/L 200 a side for V_SG under 0.8 V at ss, -40 C
-ten 20/1 units a side, n-well on TAIL} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPL[9:0] L=1 W=20 nf=1 model=pfet_01v8 spiceprefix=X}
+T {input pair, ten 2/1 units a side, n-well on TAIL
+W/L 20 at 6.4 nA for IC 0.11, short L for a low V_SG at ss, -40 C} 0 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPL[9:0] L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=INN}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=DL}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPR[9:0] L=1 W=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPR[9:0] L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 280 -500 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 320 -470 0 1 {name=l7 lab=DR}
 C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=TAIL}
 
-T {divider inputs, S = 56 parallel units
-1/4 unit, four times the old area against column mismatch} 0 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MIL[55:0] L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+T {divider inputs, S = 112 parallel units
+0.5/4 unit, as the columns} 0 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MIL[111:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l9 lab=DL}
 C {lab_pin.sym} -20 -260 0 0 {name=l10 lab=DL}
 C {lab_pin.sym} 20 -230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -260 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=MIR[55:0] L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=MIR[111:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l13 lab=DR}
 C {lab_pin.sym} 280 -260 0 0 {name=l14 lab=DR}
 C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -260 0 1 {name=l16 lab=VSS}
 
-T {two fixed columns, five units in series
-conduct in both ranges; k = 2 halves the ratio's mismatch} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MCFL[9:0] L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=OL,lf1_[3:0],OL,lf0_[3:0]}
+T {four fixed columns, five units in series
+k = 4 halves the ratio's mismatch against one} 0 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MCFL[19:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=OL,lf3_[3:0],OL,lf2_[3:0],OL,lf1_[3:0],OL,lf0_[3:0]}
 C {lab_pin.sym} -20 -40 0 0 {name=l18 lab=DL}
-C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=lf1_[3:0],VSS,lf0_[3:0],VSS}
+C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=lf3_[3:0],VSS,lf2_[3:0],VSS,lf1_[3:0],VSS,lf0_[3:0],VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MCFR[9:0] L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -70 0 1 {name=l21 lab=VINT,rf1_[3:0],VINT,rf0_[3:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MCFR[19:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -70 0 1 {name=l21 lab=VINT,rf3_[3:0],VINT,rf2_[3:0],VINT,rf1_[3:0],VINT,rf0_[3:0]}
 C {lab_pin.sym} 280 -40 0 0 {name=l22 lab=DR}
-C {lab_pin.sym} 320 -10 0 1 {name=l23 lab=rf1_[3:0],VSS,rf0_[3:0],VSS}
+C {lab_pin.sym} 320 -10 0 1 {name=l23 lab=rf3_[3:0],VSS,rf2_[3:0],VSS,rf1_[3:0],VSS,rf0_[3:0],VSS}
 C {lab_pin.sym} 320 -40 0 1 {name=l24 lab=VSS}
 
-T {eighteen switched columns of five in series
-gates on GXL and GXR, at VSS in the low range} 0 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MCSL[89:0] L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l25 lab=OL,l18_[3:0],OL,l17_[3:0],OL,l16_[3:0],OL,l15_[3:0],OL,l14_[3:0],OL,l13_[3:0],OL,l12_[3:0],OL,l11_[3:0],OL,l10_[3:0],OL,l9_[3:0],OL,l8_[3:0],OL,l7_[3:0],OL,l6_[3:0],OL,l5_[3:0],OL,l4_[3:0],OL,l3_[3:0],OL,l2_[3:0],OL,l1_[3:0]}
+T {35 switched columns of five in series, gates on GXL and GXR
+39 against 4, not 40: the high range's gate line and columns
+lag and lift its corner 2.7 %, so one column less centres the ratio} 0 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MCSL[174:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l25 lab=OL,l35_[3:0],OL,l34_[3:0],OL,l33_[3:0],OL,l32_[3:0],OL,l31_[3:0],OL,l30_[3:0],OL,l29_[3:0],OL,l28_[3:0],OL,l27_[3:0],OL,l26_[3:0],OL,l25_[3:0],OL,l24_[3:0],OL,l23_[3:0],OL,l22_[3:0],OL,l21_[3:0],OL,l20_[3:0],OL,l19_[3:0],OL,l18_[3:0],OL,l17_[3:0],OL,l16_[3:0],OL,l15_[3:0],OL,l14_[3:0],OL,l13_[3:0],OL,l12_[3:0],OL,l11_[3:0],OL,l10_[3:0],OL,l9_[3:0],OL,l8_[3:0],OL,l7_[3:0],OL,l6_[3:0],OL,l5_[3:0],OL,l4_[3:0],OL,l3_[3:0],OL,l2_[3:0],OL,l1_[3:0]}
 C {lab_pin.sym} -20 180 0 0 {name=l26 lab=GXL}
-C {lab_pin.sym} 20 210 0 1 {name=l27 lab=l18_[3:0],VSS,l17_[3:0],VSS,l16_[3:0],VSS,l15_[3:0],VSS,l14_[3:0],VSS,l13_[3:0],VSS,l12_[3:0],VSS,l11_[3:0],VSS,l10_[3:0],VSS,l9_[3:0],VSS,l8_[3:0],VSS,l7_[3:0],VSS,l6_[3:0],VSS,l5_[3:0],VSS,l4_[3:0],VSS,l3_[3:0],VSS,l2_[3:0],VSS,l1_[3:0],VSS}
+C {lab_pin.sym} 20 210 0 1 {name=l27 lab=l35_[3:0],VSS,l34_[3:0],VSS,l33_[3:0],VSS,l32_[3:0],VSS,l31_[3:0],VSS,l30_[3:0],VSS,l29_[3:0],VSS,l28_[3:0],VSS,l27_[3:0],VSS,l26_[3:0],VSS,l25_[3:0],VSS,l24_[3:0],VSS,l23_[3:0],VSS,l22_[3:0],VSS,l21_[3:0],VSS,l20_[3:0],VSS,l19_[3:0],VSS,l18_[3:0],VSS,l17_[3:0],VSS,l16_[3:0],VSS,l15_[3:0],VSS,l14_[3:0],VSS,l13_[3:0],VSS,l12_[3:0],VSS,l11_[3:0],VSS,l10_[3:0],VSS,l9_[3:0],VSS,l8_[3:0],VSS,l7_[3:0],VSS,l6_[3:0],VSS,l5_[3:0],VSS,l4_[3:0],VSS,l3_[3:0],VSS,l2_[3:0],VSS,l1_[3:0],VSS}
 C {lab_pin.sym} 20 180 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCSR[89:0] L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 350 0 1 {name=l29 lab=VINT,r18_[3:0],VINT,r17_[3:0],VINT,r16_[3:0],VINT,r15_[3:0],VINT,r14_[3:0],VINT,r13_[3:0],VINT,r12_[3:0],VINT,r11_[3:0],VINT,r10_[3:0],VINT,r9_[3:0],VINT,r8_[3:0],VINT,r7_[3:0],VINT,r6_[3:0],VINT,r5_[3:0],VINT,r4_[3:0],VINT,r3_[3:0],VINT,r2_[3:0],VINT,r1_[3:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCSR[174:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 350 0 1 {name=l29 lab=VINT,r35_[3:0],VINT,r34_[3:0],VINT,r33_[3:0],VINT,r32_[3:0],VINT,r31_[3:0],VINT,r30_[3:0],VINT,r29_[3:0],VINT,r28_[3:0],VINT,r27_[3:0],VINT,r26_[3:0],VINT,r25_[3:0],VINT,r24_[3:0],VINT,r23_[3:0],VINT,r22_[3:0],VINT,r21_[3:0],VINT,r20_[3:0],VINT,r19_[3:0],VINT,r18_[3:0],VINT,r17_[3:0],VINT,r16_[3:0],VINT,r15_[3:0],VINT,r14_[3:0],VINT,r13_[3:0],VINT,r12_[3:0],VINT,r11_[3:0],VINT,r10_[3:0],VINT,r9_[3:0],VINT,r8_[3:0],VINT,r7_[3:0],VINT,r6_[3:0],VINT,r5_[3:0],VINT,r4_[3:0],VINT,r3_[3:0],VINT,r2_[3:0],VINT,r1_[3:0]}
 C {lab_pin.sym} 280 380 0 0 {name=l30 lab=GXR}
-C {lab_pin.sym} 320 410 0 1 {name=l31 lab=r18_[3:0],VSS,r17_[3:0],VSS,r16_[3:0],VSS,r15_[3:0],VSS,r14_[3:0],VSS,r13_[3:0],VSS,r12_[3:0],VSS,r11_[3:0],VSS,r10_[3:0],VSS,r9_[3:0],VSS,r8_[3:0],VSS,r7_[3:0],VSS,r6_[3:0],VSS,r5_[3:0],VSS,r4_[3:0],VSS,r3_[3:0],VSS,r2_[3:0],VSS,r1_[3:0],VSS}
+C {lab_pin.sym} 320 410 0 1 {name=l31 lab=r35_[3:0],VSS,r34_[3:0],VSS,r33_[3:0],VSS,r32_[3:0],VSS,r31_[3:0],VSS,r30_[3:0],VSS,r29_[3:0],VSS,r28_[3:0],VSS,r27_[3:0],VSS,r26_[3:0],VSS,r25_[3:0],VSS,r24_[3:0],VSS,r23_[3:0],VSS,r22_[3:0],VSS,r21_[3:0],VSS,r20_[3:0],VSS,r19_[3:0],VSS,r18_[3:0],VSS,r17_[3:0],VSS,r16_[3:0],VSS,r15_[3:0],VSS,r14_[3:0],VSS,r13_[3:0],VSS,r12_[3:0],VSS,r11_[3:0],VSS,r10_[3:0],VSS,r9_[3:0],VSS,r8_[3:0],VSS,r7_[3:0],VSS,r6_[3:0],VSS,r5_[3:0],VSS,r4_[3:0],VSS,r3_[3:0],VSS,r2_[3:0],VSS,r1_[3:0],VSS}
 C {lab_pin.sym} 320 380 0 1 {name=l32 lab=VSS}
