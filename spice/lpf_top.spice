@@ -15,20 +15,22 @@ xrsw   VDD VSS RANGE DL DR GXL GXR                lpf_rsw
 xcap   VINT VSS                                   lpf_cap
 xbuf   VDD VSS VINT OUT_BUF OUT IB                lpf_buf
 
-* estimated wire loads, nets of lpf_core
-* Every load here is an estimate, because no block is drawn yet. These seven
-* nets run mostly inside lpf_core, so their loads come off once the
-* extracted core is in place. Their runs to the other blocks stay estimated.
-cw_tail  TAIL  VSS  15f
-cw_dl    DL    VSS  20f
-cw_dr    DR    VSS  20f
-cw_gxl   GXL   VSS  30f
-cw_gxr   GXR   VSS  30f
-cw_ol    OL    VSS  15f
+* estimated wire loads, core ports to their blocks
+* The core is drawn and extracted, so its own tracks and spines are in its
+* netlist and their earlier estimates are gone. Each load below is the run
+* from a port of the drawn core to the next block. The bias sits above the
+* pair, the mirror and range switch at the core's left end beside DL, GXL
+* and OL, and the capacitor and buffer at its right end beside VINT, so DR
+* and GXR cross the core's 323 um length to the range switch.
+cw_tail  TAIL  VSS   5f
+cw_dl    DL    VSS   5f
+cw_gxl   GXL   VSS   5f
+cw_ol    OL    VSS   5f
+cw_dr    DR    VSS  35f
+cw_gxr   GXR   VSS  35f
 cw_vint  VINT  VSS  30f
 
 * estimated wire loads, between blocks and pins
-* These stay when the core is drawn.
 cw_ib    IB    VSS  10f
 cw_out   OUT   VSS  40f
 cw_in    IN    VSS  20f
