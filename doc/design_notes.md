@@ -279,3 +279,50 @@ at ss_cold and 10.044 to 10.053 at ff_hot over -40 C to 85 C. A run of 30
 fixed-seed mismatch samples at tt gave 9.72 to 10.23 with a sigma of 0.127.
 A larger capacitor with a larger current cuts the lag too, but doubles the
 MIM area for half the correction.
+
+## 3. Layout of lpf_core
+
+The core is drawn by layout/lpf_core.tcl (`make layout`) and judged by
+`signoff run signoff/lpf_core.toml`. The failures below were met on the way.
+
+### 3.1 No contactless strip from the kit's generator
+
+The kit's device generator draws a contact on every source and drain of every
+finger, and its parameters offer no way to leave the inner ones out. Each
+column is therefore generated as one device of P fingers, and its P - 1
+inner contacts and their metal are erased in that generated cell and the
+diffusion refilled. That is the one edit made to a generated cell. Each
+inner node is then a strip of 0.29 um by 0.5 um with no contact, and the
+extraction gives it 0.0725 um2 of junction against 0.145 um2 at the ends.
+
+### 3.2 Contact spacing at the tap-ring corners
+
+Cause: the kit's guard ring, with metal contacts on all four sides, puts them
+too close at the corners (KLayout ct.2 and m1.1, Magic mcon.2 and met1.1).
+Fix: metal contacts on the left and right sides only. The local interconnect
+stays continuous all round.
+
+### 3.3 Latch-up rule in the wide divider rows
+
+Cause: n diffusion in the middle of the divider rows lay 15 um or more from a
+p tap (LU.2, 344 errors). Fix: p-tap strips between the divider rows, from
+ring to ring.
+
+### 3.4 Operating point of the extracted core at -40 C
+
+Cause: on the extracted netlist, with its wire capacitance, Newton, gmin and
+source stepping often fail at -40 C, and ngspice falls back to a transient of
+10 us from zero, which leaves nodes that charge by nanoamps into picofarads far
+from settled. The core's ratio read 16.2 at tt and 7.6 at ff_hot, -40 C.
+Removing junction areas, dummies or capacitors, one at a time, did not help.
+Fix: the fallback transient runs 20 ms (`optran 1 1 1 10u 20m 0` in the
+configurations' spice init). The ratio then agrees with the schematic's to
+0.02 %.
+
+### 3.5 Script traps
+
+A helper procedure named `port` hid Magic's own `port` command and was
+renamed. The generator gives cells with identical parameters the same name,
+so the edited column cell is renamed before the unedited dummy strip is
+generated. A row of columns with no fixed column has no DL or DR via, so
+tracks with no vias are skipped.
