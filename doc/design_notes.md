@@ -326,3 +326,19 @@ renamed. The generator gives cells with identical parameters the same name,
 so the edited column cell is renamed before the unedited dummy strip is
 generated. A row of columns with no fixed column has no DL or DR via, so
 tracks with no vias are skipped.
+
+### 3.6 Pair bench stalled on the extracted core
+
+The first pair bench held DL and DR at ac ground through 1 F capacitors and
+swept the reference in a dozen operating points. On the schematic it ran in
+70 s. On the extracted core it ran for more than 12 minutes at tt and ss_cold
+and was stopped.
+
+Cause: most operating points of the extracted core fall back to the 20 ms
+transient of section 3.4, and a 1 F capacitor charged by nanoamps holds DL and
+DR near 0 V through it, so each point ends unsettled and slow. Fix: DL and DR
+are held by 0 V probes at 0.40 V, where the diode arrays carry a fixed current
+and the change in each probe's current is the pair's own. The bench then ran
+in 68 s on the extracted core and gave an inversion coefficient of 0.1147,
+against 0.1147 on the schematic. The droop copies moved to a bench of their
+own (droop), which runs only at ss_cold.
