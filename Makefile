@@ -7,6 +7,7 @@ PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
+JOBS       ?= 2
 
 .PHONY: all deps netlist layout layout-png test pytest signoff pending plots devices crossings mismatch clean
 
@@ -96,7 +97,7 @@ crossings: deps netlist
 	@for entry in $(CROSSINGS); do \
 	  corner=$${entry%@*}; temp=$${entry#*@}; \
 	  signoff sim benches/crossings.toml idd ac offset stab --corner $$corner --at temp=$$temp \
-	    --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	    --samples 0 -j $(JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  { echo; echo "== $$corner"; grep -E '^(idd|ac|offset|stab|row) ' build/crossings/$$corner.log; } \
 	    >> build/crossings/summary.txt; \
 	done
@@ -107,7 +108,7 @@ mismatch: deps netlist
 	@mkdir -p build/mismatch
 	@rm -f build/mismatch/summary.txt
 	@for samples in 30 300; do \
-	  signoff sim signoff/lpf.toml offset ac --corner tt --samples $$samples -j 2 \
+	  signoff sim signoff/lpf.toml offset ac --corner tt --samples $$samples -j $(JOBS) \
 	    --out build/mismatch/samples_$$samples > build/mismatch/samples_$$samples.log 2>&1; \
 	  { echo "== $$samples samples"; \
 	    grep -E '^row (offset_sigma_(low|high)|fc_ratio_sampled),' build/mismatch/samples_$$samples.log; \

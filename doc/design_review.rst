@@ -135,3 +135,64 @@ finding that held, the fix taken and the run that covers it.
        built yet.
      - the model's noise against the noise bench; model_fc at IN of 0.40,
        0.55 and 0.70 V (pending, not built)
+
+2. Findings after the first cut
+===============================
+
+The first cut was reviewed again by reading its netlists, benches and runs.
+The table below keeps each finding that held, with the repair taken and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The stab bench rebuilt the top cell from its leaf cells and repeated
+       every wire load, so each change to the wiring had to be made twice.
+     - maintenance
+     - The wiring and loads are one subcircuit, lpf_filter, with the buffer's
+       and the OTA's sense of OUT on separate pins. lpf_top joins them and the
+       stab bench probes them.
+     - stab and ac at tt gave the same figures to every printed digit before
+       and after
+   * - P2
+     - An early buffer's output mirror gave half its current, cause not
+       traced.
+     - would return in any mirror of unequal widths
+     - Traced to the kit's width-dependent pfet threshold (42 mV between W of
+       2 um and 16 um at L = 8 um). Every mirror copies between equal units.
+     - `make devices` (design notes 2.2)
+   * - P3
+     - The Python packages were not pinned, so a new release could change a
+       measurement.
+     - reproducibility
+     - numpy, scipy and pytest pinned in requirements.txt.
+     - pytest in a fresh Python 3.11 environment
+   * - P4
+     - THD at ss_cold was 0.50 % against 0.29 % at tt, cause not known.
+     - margin only
+     - Traced to the high cap corner, which lowers the high corner 11 % and
+       raises the pair's drive. The tail is not the cause.
+     - thd at every corner; design notes 2.5
+   * - P5
+     - The high range's gate line and columns lag its transconductance, so
+       with four times the fixed column area the corner ratio rose to 10.29
+       while the core's DC ratio was 9.98.
+     - blocks fc_ratio_sampled
+     - 39 conducting columns against 4, which centres the corner ratio near
+       10.0 over the corners.
+     - fc_ratio at every corner; fc_ratio_sampled; design notes 2.6
+   * - P6
+     - The extracted core's operating point was not found at -40 C by Newton,
+       gmin or source stepping, and ngspice's 10 us transient fallback left
+       nodes unsettled.
+     - blocks every row on the extracted core at -40 C
+     - A 20 ms fallback transient and a 1e15 Ohm shunt on every node, each
+       with its reason in the configurations.
+     - fc rows at -40 C; core_gm_ratio; design notes 3.4
