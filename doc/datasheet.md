@@ -21,11 +21,20 @@ capacitor's voltage to OUT, and the OTA senses OUT, so the buffer's offset and
 1/f noise stay inside the loop.
 
 The range pin changes the copy factor by counting conducting columns. Each
-divider has 28 diode-connected units on its gate line and ten identical columns
-of five series units. One column always conducts. The other nine take their
-gates from a switched line that joins the gate line in the high range and sits
-at VSS in the low range. Every column runs at the same current in both ranges,
-so the ratio of the two corners is set by the count of ten.
+divider has 112 diode-connected units on its gate line and 39 identical columns
+of five series units, every unit an nfet_01v8 of 0.5 um by 4 um. Four columns
+always conduct. The other 35 take their gates from a switched line that joins
+the gate line in the high range and sits at VSS in the low range. Every column
+runs at the same current in both ranges, so the DC ratio of the two copy
+factors is the count of 39 against 4. The high range's gate line and columns
+lag its transconductance and lift its corner about 2.7 % above the DC ratio,
+which centres the corner ratio near 10.0. Four fixed columns a side, not one,
+halve the ratio's spread under mismatch.
+
+The input pair is ten pfet_01v8 units of 2 um by 1 um a side, in moderate
+inversion, on a 12 nA tail. The core, which holds the pair and both dividers,
+is drawn in Magic, and every figure of section 4 is simulated with its
+extracted netlist in place.
 
 ## 2. Block diagram
 
@@ -37,7 +46,7 @@ so the ratio of the two corners is set by the count of ten.
                        --IB----> [ lpf_buf ] <-------------------|-------- VINT --+-- [ lpf_cap ] -- VSS
                                       |                          |
                                       +------------> OUT --------+------> converter, 10 pF
- RANGE -> [ lpf_rsw ] --GXL, GXR--> gates of the nine switched columns
+ RANGE -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
 ```
 
 ## 3. Pins
@@ -55,39 +64,46 @@ The top cell lpf_top has the pins below.
 
 ## 4. Electrical characteristics
 
-The figures below come from one whole run of `signoff run signoff/lpf.toml` on
-the schematic (xschem netlists with estimated wire loads, no layout). The
-corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors
-and capacitors, and ff at 1.98 V and 85 C with low ones. The fc rows also run
-at -40 C, 27 C and 85 C at every corner, and the offset sigma is taken over 30
-fixed-seed mismatch samples at tt.
+The figures below come from one whole run of `signoff run signoff/lpf.toml`
+with the extracted lpf_core in place. The other blocks are simulated from their
+xschem netlists, with estimated wire loads between blocks. The corners are tt
+at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors,
+and ff at 1.98 V and 85 C with low ones. The fc rows also run at -40 C, 27 C
+and 85 C at every corner, and the offset sigma and the sampled ratio are taken
+over 30 fixed-seed mismatch samples at tt.
 
 | Parameter                                   | Limit          | Typical | Worst  | Worst at         | Unit  |
 |---------------------------------------------|----------------|---------|--------|------------------|-------|
-| Low-range corner, IN 0.40 to 0.70 V         | 6 to 16        | 9.87    | 7.64   | ss_cold, 85 C    | Hz    |
-|                                             |                |         | 12.34  | ff_hot, -40 C    | Hz    |
-| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 100.0   | 77.2   | ss_cold, 85 C    | Hz    |
-|                                             |                |         | 125.2  | ff_hot, -40 C    | Hz    |
-| High-to-low corner ratio                    | 9.5 to 10.5    | 10.13   | 10.15  | ff_hot, 27 C     |       |
-| Offset sigma, low range                     | 5 (stretch 3)  | 2.25    |        | tt               | mV    |
-| Offset sigma, high range                    | 5 (stretch 3)  | 1.60    |        | tt               | mV    |
-| Systematic offset at 85 C (stretch)         | 2              | 1.23    | 1.52   | ff_hot, 85 C     | mV    |
-| THD, 300 mVpp at 20 Hz, high range          | 1              | 0.29    | 0.50   | ss_cold          | %     |
-| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.3    | 48.4   | ff_hot           | uVrms |
+| Low-range corner, IN 0.40 to 0.70 V         | 6 to 16        | 9.72    | 7.20   | ss_cold, -40 C   | Hz    |
+|                                             |                |         | 11.37  | ff_hot, 27 C     | Hz    |
+| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 97.6    | 71.6   | ss_cold, -40 C   | Hz    |
+|                                             |                |         | 114.6  | ff_hot, 27 C     | Hz    |
+| High-to-low corner ratio                    | 9.5 to 10.5    | 10.04   | 9.94   | ss_cold, -40 C   |       |
+|                                             |                |         | 10.14  | ff_hot, 85 C     |       |
+| Corner ratio, 30 mismatch samples           | 9.5 to 10.5    |         | 9.71   | tt               |       |
+|                                             |                |         | 10.25  | tt               |       |
+| Offset sigma, low range                     | 5 (stretch 3)  | 3.10    |        | tt               | mV    |
+| Offset sigma, high range                    | 5 (stretch 3)  | 2.67    |        | tt               | mV    |
+| Systematic offset at 85 C (stretch)         | 2              | 1.51    | 1.90   | ff_hot, 85 C     | mV    |
+| THD, 300 mVpp at 20 Hz, high range          | 1              | 0.20    | 0.36   | ss_cold          | %     |
+| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.1    | 48.1   | ff_hot           | uVrms |
 | Supply current with IBIAS, either range     | 3              | 0.75    |        | tt               | uA    |
-| Settled track error, both ranges            | 5 tt, 10 all   | 1.06    | 1.85   | ff_hot           | mV    |
-| Buffer phase margin into 10 pF              | 45 minimum     | 71.3    | 68.2   | ff_hot           | deg   |
-| Filter loop phase margin                    | 45 minimum     | 88.7    | 88.7   | ff_hot           | deg   |
-| Range-change glitch at OUT                  | none           | 1.67    | 1.94   | ff_hot           | mV    |
+| Settled track error, both ranges            | 5 tt, 10 all   | 1.30    | 2.31   | ff_hot           | mV    |
+| Buffer phase margin into 10 pF              | 45 minimum     | 71.5    | 68.5   | ff_hot           | deg   |
+| Filter loop phase margin                    | 45 minimum     | 87.4    | 87.0   | ff_hot           | deg   |
+| Pair inversion coefficient, IN 0.55 V       | 0.1 minimum    | 0.114   |        | tt               |       |
+| Gm at IN 0.70 V over Gm at 0.55 V           | 0.95 minimum   |         | 0.983  | ss_cold          |       |
+| Range-change glitch at OUT                  | none           | 3.92    | 3.92   | tt               | mV    |
 
-The model's corner against the transistors' is not yet measured, because the
-model of errors and noise is not built. The glitch figure is printed by the
-func bench at each range change and is held to no limit.
+The low-range offset sigma misses the 3 mV stretch figure, which gates
+nothing. The model's corner against the transistors' is not yet measured,
+because the model of errors and noise is not built. The glitch figure is
+printed by the func bench at each range change and is held to no limit.
 
 ## 5. Typical curves
 
 The frequency response below is the ac bench's run at tt, 27 C with IN at
-0.55 V, from the same sign-off run on the schematic.
+0.55 V, from the same sign-off run with the extracted core.
 
 ![Frequency response of both ranges](ac_response.png)
 
@@ -101,28 +117,33 @@ Both plots are generated by doc/plot_curves.py (`make plots`).
 
 ## 6. Input pair inversion level
 
-The specification asks for the input pair in moderate inversion. The pair is
-sized for headroom instead, and it is in deep weak inversion. Each side is ten
-pfet_01v8 units of W = 20 um and L = 1 um (W/L 200 a side) at 5 nA, with its
-n-well on TAIL, so V_SG stays near 0.78 V at ss, 1.62 V, -40 C with IN at
-0.70 V. A run of one unit at tt, 27 C gave a specific current of 112 nA
-(5.6 nA a square) and so an inversion coefficient near 0.004, with gm/ID at
-95 % of its weak-inversion plateau of 30 per volt. Moderate inversion is listed
-as unmet in signoff/pending.
+The input pair is in moderate inversion. Each side is ten pfet_01v8 units of
+W = 2 um and L = 1 um at 6.4 nA, with its n-well on TAIL. The pair bench,
+run at tt and 27 C in the whole run above, finds the specific current where
+the pair's gm/ID falls to 0.618 of its plateau at a hundredth of the current,
+and gives an inversion coefficient of 0.114. At ss, 1.62 V and -40 C with IN at
+0.70 V the tail source keeps 85 mV, and the core's transconductance there is
+0.983 of its value at 0.55 V (droop bench). Units of 1 um length reach this
+inversion level with less V_SG at the cold corner than longer units of equal
+W/L, which is what leaves the tail saturated.
 
-## 7. Sizes
+## 7. Sizes and area
 
 The devices of each block and their sizes are given below. The reason for each
 size is written beside the device in its schematic.
 
-| Block    | Devices                                                                            |
-|----------|------------------------------------------------------------------------------------|
-| lpf_core | pair 2 x 10 pfet_01v8 20/1; dividers 2 x 28 input and 2 x 50 column nfet_01v8 0.5/4 |
-| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks                                               |
-| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode and source pfet_01v8 80/4         |
+| Block    | Devices                                                                                   |
+|----------|-------------------------------------------------------------------------------------------|
+| lpf_core | pair 2 x 10 pfet_01v8 2/1; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4 |
+| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks                                                      |
+| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode pfet_01v8 80/4, tail source 98/4           |
 | lpf_rsw  | 32 MOS: input inverters, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 switches |
-| lpf_cap  | 16 cap_mim_m3_1 of 25 um x 25 um, 20 pF                                           |
-| lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4, 10-unit output stage, 1.5 pF Miller MIM  |
+| lpf_cap  | 16 cap_mim_m3_1 of 25 um x 25 um, 20 pF                                                  |
+| lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4, 10-unit output stage, 1.5 pF Miller MIM         |
 
-No block is drawn yet, so the area is not reported. The integrating capacitor
-alone takes 10,000 um2 of MIM.
+The drawn core (lpf_core.area_um2 from `signoff run signoff/lpf_core.toml`) is
+32,554 um2, 322.8 um by 100.9 um, with the pair row above the divider rows.
+The other blocks are not drawn. The integrating capacitor alone takes
+10,000 um2 of MIM. The picture below is made by `make layout-png`.
+
+![Drawn core](layout.png)
