@@ -280,6 +280,13 @@ fixed-seed mismatch samples at tt gave 9.72 to 10.23 with a sigma of 0.127.
 A larger capacitor with a larger current cuts the lag too, but doubles the
 MIM area for half the correction.
 
+The pair of section 1.5 runs at a higher current, which speeds the gate line
+a little, and the extracted core adds its track capacitance to it. The whole
+run of signoff/lpf.toml with the extracted core gave a corner ratio of 10.04
+at tt, 27 C and 9.94 to 10.14 over the corners and temperatures, and 9.71 to
+10.25 over 30 fixed-seed samples at tt. The core alone (core bench,
+signoff/lpf_core.toml, extracted) gave a DC ratio of 9.720 to 9.734.
+
 ## 3. Layout of lpf_core
 
 The core is drawn by layout/lpf_core.tcl (`make layout`) and judged by
@@ -342,3 +349,25 @@ and the change in each probe's current is the pair's own. The bench then ran
 in 68 s on the extracted core and gave an inversion coefficient of 0.1147,
 against 0.1147 on the schematic. The droop copies moved to a bench of their
 own (droop), which runs only at ss_cold.
+
+## 4. Crossings and mismatch
+
+### 4.1 Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of
+process, supply and passives that the specification's ranges allow, with the
+extracted core in place: idd for lpf_bias, ac for lpf_core, lpf_rsw and
+lpf_cap, offset for lpf_pmir and stab for lpf_buf. The passives crossings keep
+the supply and temperature of their process's corner. The table below gives
+the figures of that run. Every row held, so no block was mended and no row was
+added for these cases.
+
+| Crossing                              | fc_low (Hz)  | fc_high (Hz)  | fc_ratio | idd (uA) | Buffer PM (deg) | Loop PM (deg) | Offset (mV) |
+|---------------------------------------|--------------|---------------|----------|----------|-----------------|---------------|-------------|
+| ss, 1.62 V, -40 C, high res and cap   | 7.20 to 7.33 | 71.6 to 72.8  | 9.94     | 0.726    | 73.6            | 88.0          | 0.47        |
+| ff, 1.62 V, 85 C, low res and cap     | 10.8 to 10.9 | 109.7 to 110.2| 10.14    | 0.748    | 68.4            | 87.0          | 1.14        |
+| ss, 1.62 V, -40 C, low res and cap    | 9.14 to 9.31 | 91.4 to 93.0  | 10.00    | 0.726    | 69.8            | 87.5          | 0.47        |
+| ff, 1.98 V, 85 C, high res and cap    | 8.84 to 8.89 | 88.9 to 89.4  | 10.05    | 0.768    | 72.5            | 87.6          | 1.90        |
+
+The offset column is the larger systematic offset of the two ranges, without
+mismatch, at the crossing's own temperature.
