@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
-# lpf_core.tcl  layout of the SP pair and dividers
+# lpf_core.tcl  drawn core: input pair and divider rows
 # ---------------------------------------------------------------------------
-# Metal plan: metal1 stubs from each terminal, metal2 tracks along the rows
-# (gate lines above the devices, drains and sources below), metal3 spines
-# beside the rows joining each net's tracks (DL GXL OL left, DR GXR VINT
-# right). VSS tracks land on the substrate ring, TAIL tracks on the n-well ring.
+# Metal plan: metal1 stubs from device terminals to their tracks, metal2
+# tracks along each row (gate lines above the devices, drains and sources
+# below), metal3 spines at the row ends joining one net across rows (DL GXL
+# OL on the west, DR GXR VINT mirrored on the east). VSS tracks end on the
+# substrate tap ring, TAIL tracks on the n-well ring.
 
 # ---- Sizes -----------------------------------------------------------------
 
