@@ -81,10 +81,10 @@ finding that held, the fix taken and the run that covers it.
        at 5 nA is far below that, and no row checks the inversion level.
      - wrong figure in the datasheet; the specification's moderate inversion
        is unmet
-     - The inversion coefficient is measured from the device's gm/ID curve
-       (about 0.004 at tt, 27 C) and printed in the datasheet. Moderate
-       inversion stays on the pending list as unmet.
-     - the gm/ID run in the design notes; pending row pair_moderate_inversion
+     - The inversion coefficient is measured in circuit by the pair bench
+       and held to at least 0.1 at tt, 27 C. After three recorded attempts
+       the pair is ten 2/1 units a side, at 0.114 (see R9).
+     - pair_ic; design notes 1.1 and 1.5
    * - R8
      - Range ratio under mismatch. One column of five 0.5/4 units has a
        current sigma near 4 %, so with one fixed column a side the ratio's
@@ -104,7 +104,9 @@ finding that held, the fix taken and the run that covers it.
        fc rows still pass by scaling.
      - degrades margin, hides a broken tail
      - Three recorded attempts before drawing, each judged by the rows at
-       ss_cold and by two rows of the project's own.
+       ss_cold and by two rows of the project's own. Ten 2/1 units a side on
+       a 12 nA tail met both (0.114 and 0.983) and every row, because 1 um
+       units reach the inversion level with less V_SG at the cold corner.
      - pair_ic (inversion coefficient at tt, 27 C, at least 0.1); gm_droop
        (Gm at IN of 0.70 V over 0.55 V at ss_cold, at least 0.95)
    * - R10
