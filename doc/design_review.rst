@@ -23,10 +23,10 @@ finding that held, the fix taken and the run that covers it.
        of W/L 0.5 at 7 nA needs V_SG of 1.06 V, so TAIL would sit above VDD.
        A pfet_01v8 buffer input fails the same way at VINT of 0.70 V.
      - blocks fc, thd and function at ss_cold
-     - Pair of W/L 200 a side at 5 nA (V_SG 0.78 V there), n-well on TAIL,
-       tail source of W/L 20 in weak inversion. Buffer input pair is
-       pfet_01v8_lvt. The pair cannot be in moderate inversion at this corner
-       (see R7).
+     - The first cut used a pair of W/L 200 a side at 5 nA (V_SG 0.78 V
+       there), n-well on TAIL, tail source in weak inversion. The pair now
+       used keeps 85 mV across the tail there (see R9). Buffer input pair is
+       pfet_01v8_lvt.
      - func and thd rows at ss_cold (the thd sine peaks at 0.70 V); ac at IN
        of 0.40, 0.55 and 0.70 V; stab at IN of 0.40 and 0.70 V
    * - R2
