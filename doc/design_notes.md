@@ -371,3 +371,27 @@ added for these cases.
 
 The offset column is the larger systematic offset of the two ranges, without
 mismatch, at the crossing's own temperature.
+
+### 4.2 Mismatch, 300 samples
+
+`make mismatch` runs the offset and ac benches at tt with the extracted core,
+once with the 30 fixed seeds of CI and once with 300. The table below gives
+both runs. The mean of the ratio is taken over each sample's three input
+levels.
+
+| Figure                         | 30 samples     | 300 samples    |
+|--------------------------------|----------------|----------------|
+| Offset sigma, low range (mV)   | 3.10           | 2.69           |
+| Offset sigma, high range (mV)  | 2.67           | 2.29           |
+| Largest offset, either (mV)    | 7.25           | 9.25           |
+| fc_ratio mean                  | 10.000         | 10.036         |
+| fc_ratio sigma                 | 0.139          | 0.132          |
+| fc_ratio least                 | 9.708          | 9.697          |
+| fc_ratio greatest              | 10.246         | 10.489         |
+
+Every one of the 300 samples lies inside 9.5 to 10.5, with a sigma of 1.3 %,
+against 2.6 % and 36 of 300 samples outside for the first cut's single fixed
+column (the same target on the first cut's schematic). The largest sample,
+10.489, sits 3.4 sigma above the mean and 0.011 below the limit, so about one
+part in a thousand can be expected to miss. The 30 samples of CI give an
+offset sigma a little above the 300-sample figure in both ranges.
