@@ -389,9 +389,10 @@ levels.
 | fc_ratio least                 | 9.708          | 9.697          |
 | fc_ratio greatest              | 10.246         | 10.489         |
 
-Every one of the 300 samples lies inside 9.5 to 10.5, with a sigma of 1.3 %,
-against 2.6 % and 36 of 300 samples outside for the first cut's single fixed
-column (the same target on the first cut's schematic). The largest sample,
-10.489, sits 3.4 sigma above the mean and 0.011 below the limit, so about one
-part in a thousand can be expected to miss. The 30 samples of CI give an
+Every one of the 300 samples lies inside 9.5 to 10.5, with a sigma of 1.3 %.
+The first cut, with one fixed column a side, gave a sigma of 2.6 % and 36 of
+300 samples outside the window in the same target on its schematic. The
+largest sample, 10.489, sits 3.4 sigma above the mean and 0.011 below the
+limit. A normal spread of that mean and sigma puts about one part in four
+thousand above 10.5. The 30 samples of CI give an
 offset sigma a little above the 300-sample figure in both ranges.
