@@ -12,22 +12,21 @@ def label(x, y, net, right):
     lab_count[0] += 1
     out.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{lab_count[0]} lab={net}}}")
 
-def mos(name, x, y, d, g, s, w, l):
-    out.append(f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 model=nfet_01v8 spiceprefix=X}}")
-    label(x + 20, y - 30, d, True)
+def device(kind, rail, name, x, y, top, g, bottom, w, l):
+    out.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 model={kind} spiceprefix=X}}")
+    label(x + 20, y - 30, top, True)
     label(x - 20, y, g, False)
-    label(x + 20, y + 30, s, True)
-    label(x + 20, y, "VSS", True)
+    label(x + 20, y + 30, bottom, True)
+    label(x + 20, y, rail, True)
+
+def mos(name, x, y, d, g, s, w, l):
+    device("nfet_01v8", "VSS", name, x, y, d, g, s, w, l)
 
 def text(x, y, s, size=0.3):
     out.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
 
 def pmos(name, x, y, d, g, s, w, l):
-    out.append(f"C {{sky130_fd_pr/pfet_01v8.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 model=pfet_01v8 spiceprefix=X}}")
-    label(x + 20, y - 30, s, True)
-    label(x - 20, y, g, False)
-    label(x + 20, y + 30, d, True)
-    label(x + 20, y, "VDD", True)
+    device("pfet_01v8", "VDD", name, x, y, s, g, d, w, l)
 
 def inverter(tag, x, y, a, z, wp, wn, l):
     pmos("MP" + tag, x, y, z, a, "VDD", wp, l)
