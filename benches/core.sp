@@ -2,13 +2,14 @@ lpf core bench
 * ---------------------------------------------------------------------------
 * core.sp  core transconductance, high range against low
 * ---------------------------------------------------------------------------
-* The core sits between its own bias and mirror, twice: once with the
-* switched gate lines on the divider gate lines (high range), once with them
-* on VSS (low range). VINT is held at the input level, so the current into
-* it is the core's output current alone.
+* The core sits between its own bias, mirror and buffer, twice: once with
+* the switched gate lines on the divider gate lines (high range), once with
+* them on VSS (low range). VINT is held at the input level, so the current
+* into it is the core's output current alone.
 
 .include ../build/xschem/lpf_bias.spice
 .include ../build/xschem/lpf_pmir.spice
+.include ../build/xschem/lpf_buf.spice
 
 .param inlev=055
 
@@ -42,9 +43,11 @@ xcorel 0 taill inp inn dll drl 0 0 oll vintl        lpf_core
 xpmirl vdd oll vintl                                lpf_pmir
 voutl  vintl  0    dc {inlev*10m}
 
-* buffer bias loads, as the buffer's diode
-vibh   ibufh  0    dc 1.2
-vibl   ibufl  0    dc 1.2
+* buffers on VINT, loaded as in the filter
+xbufh  vdd 0 vinth outh outh ibufh                  lpf_buf
+xbufl  vdd 0 vintl outl outl ibufl                  lpf_buf
+coh    outh   0    10p
+col    outl   0    10p
 
 .control
 set num_threads=1

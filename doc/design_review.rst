@@ -93,7 +93,7 @@ finding that held, the fix taken and the run that covers it.
      - blocks fc_ratio on silicon
      - Four fixed columns a side against 39 in the high range, S = 112. The
        fourfold fixed area halves the ratio's sigma. The high range lags in
-       its gate line and columns and sits 2.7 % above the count, so 39
+       its gate line and columns and sits about 3 % above the count, so 39
        columns, not 40, centre the ratio near 10.0.
      - fc_ratio_sampled (30 fixed-seed samples at tt, every sample inside
        9.5 to 10.5); fc_ratio at every corner; `make mismatch` (300 samples)
@@ -105,7 +105,7 @@ finding that held, the fix taken and the run that covers it.
      - degrades margin, hides a broken tail
      - Three recorded attempts before drawing, each judged by the rows at
        ss_cold and by two rows of the project's own. Ten 2/1 units a side on
-       a 12 nA tail met both (0.114 and 0.983) and every row, because 1 um
+       a 12.9 nA tail met both (0.114 and 0.983) and every row, because 1 um
        units reach the inversion level with less V_SG at the cold corner.
      - pair_ic (inversion coefficient at tt, 27 C, at least 0.1); gm_droop
        (Gm at IN of 0.70 V over 0.55 V at ss_cold, at least 0.95)

@@ -41,7 +41,7 @@ C {lab_pin.sym} -20 -150 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 20 -120 0 1 {name=l15 lab=PB}
 C {lab_pin.sym} 20 -150 0 1 {name=l16 lab=VDD}
 
-T {tail source, 12.3 nA to hold fc with the pair at IC 0.11
+T {tail source, 12.9 nA at tt to hold fc with the pair at IC 0.11
 85 mV across it at ss, -40 C, IN at 0.70 V} 300 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP1 L=4 W=98 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l17 lab=VDD}

@@ -59,7 +59,8 @@ C {lab_pin.sym} 320 -40 0 1 {name=l24 lab=VSS}
 
 T {35 switched columns of five in series, gates on GXL and GXR
 39 against 4, not 40: the high range's gate line and columns
-lag and lift its corner 2.7 %, so one column less centres the ratio} 0 80 0 0 0.3 0.3 {}
+lag and lift its corner about 3 % more than the low range's,
+so one column less centres the ratio} 0 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MCSL[174:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l25 lab=OL,l35_[3:0],OL,l34_[3:0],OL,l33_[3:0],OL,l32_[3:0],OL,l31_[3:0],OL,l30_[3:0],OL,l29_[3:0],OL,l28_[3:0],OL,l27_[3:0],OL,l26_[3:0],OL,l25_[3:0],OL,l24_[3:0],OL,l23_[3:0],OL,l22_[3:0],OL,l21_[3:0],OL,l20_[3:0],OL,l19_[3:0],OL,l18_[3:0],OL,l17_[3:0],OL,l16_[3:0],OL,l15_[3:0],OL,l14_[3:0],OL,l13_[3:0],OL,l12_[3:0],OL,l11_[3:0],OL,l10_[3:0],OL,l9_[3:0],OL,l8_[3:0],OL,l7_[3:0],OL,l6_[3:0],OL,l5_[3:0],OL,l4_[3:0],OL,l3_[3:0],OL,l2_[3:0],OL,l1_[3:0]}
 C {lab_pin.sym} -20 180 0 0 {name=l26 lab=GXL}

@@ -14,7 +14,7 @@ A symmetrical OTA with a pfet_01v8 input pair is divided down by
 series-parallel current copiers of identical nfet_01v8 units. The range pin
 switches how many identical columns of series units conduct, 39 in the high
 range against 4 in the low one. The high range's gate line and columns lag its
-transconductance and lift its corner about 2.7 %, so 39 columns rather than 40
+transconductance and lift its corner about 3 %, so 39 columns rather than 40
 centre the corner ratio near 10.0. A two-stage Miller buffer drives OUT, and
 the OTA senses OUT. The input pair runs in moderate inversion, with an
 inversion coefficient of 0.114 at tt, 27 C, and its tail source keeps 85 mV at

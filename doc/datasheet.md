@@ -27,12 +27,12 @@ always conduct. The other 35 take their gates from a switched line that joins
 the gate line in the high range and sits at VSS in the low range. Every column
 runs at the same current in both ranges, so the DC ratio of the two copy
 factors is the count of 39 against 4. The high range's gate line and columns
-lag its transconductance and lift its corner about 2.7 % above the DC ratio,
+lag its transconductance and lift its corner about 3 % above the DC ratio,
 which centres the corner ratio near 10.0. Four fixed columns a side, not one,
 halve the ratio's spread under mismatch.
 
 The input pair is ten pfet_01v8 units of 2 um by 1 um a side, in moderate
-inversion, on a 12 nA tail. The core, which holds the pair and both dividers,
+inversion, on a 12.9 nA tail. The core, which holds the pair and both dividers,
 is drawn in Magic, and every figure of section 4 is simulated with its
 extracted netlist in place.
 

@@ -259,16 +259,19 @@ scratch copy of the netlists for the variants).
 | 4 fixed of 39 columns, 0.5/4, S = 112           |               | 10.02              |
 
 Cause: the core's transconductance lags more at the high corner than at the
-low one. The core bench, run in .ac, gave a phase of -2.17 degrees at 100 Hz
+low one. A copy of the core bench, run in .ac, gave a phase of -2.17 degrees at 100 Hz
 in the high range and -0.61 degrees at 10 Hz in the low range for the 2 of 20
 divider. A lag of phi radians at fc lifts the closed-loop corner by about phi,
-so the high corner rose 3.8 % and the low one 1.1 %. Two parts make the lag.
+so the phases predict a rise of 3.8 % at the high corner and 1.1 % at the low
+one. The runs gave 3.1 % between the corner ratio of 10.29 and the core's DC
+ratio of 9.98. Two parts make the lag.
 The gate line carries the gates of every conducting column, ten times as many
 in the high range, against the diode array's fixed transconductance. The
 columns' own inner nodes have the same delay in both ranges, which is ten
 times larger in phase at the high corner. The inner nodes' junction areas
-made no difference when set to zero. The PMOS mirror's pole follows its
-current and lags both ranges alike.
+made no difference when set to zero. The PMOS mirror's pole rises with its
+current, but only four to six times between the ranges in that run, not ten,
+so it adds a smaller part.
 
 Fix: four fixed columns a side against 39 conducting columns in the high
 range, all of 0.5/4 units, and S = 112. The DC ratio of the core is then
