@@ -32,8 +32,11 @@ cload  out    0    10p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(in)
 tran 20u 535m 0 200u
+wrdata func.dat v(out) v(in)
 
 * settled track error, 5 ms windows
 let track = v(out) - v(in)

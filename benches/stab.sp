@@ -30,7 +30,7 @@ rin    insrc  in   5k
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
 
-xdut   vdd 0 in out outb outc ibias range lpf_filter
+xdut   vdd 0 in out outb outc ibias range vint lpf_filter
 
 * probes
 vpbuf  outb   out  dc 0 ac {probe_buf}

@@ -5,7 +5,8 @@
 * ---- Filter wiring ----
 * OUT_BUF is the buffer's sense of OUT and OUT_OTA the OTA's. The top cell
 * joins both to OUT. The stab bench keeps them apart to break each loop.
-.subckt lpf_filter VDD VSS IN OUT OUT_BUF OUT_OTA IBIAS RANGE
+* VINT is a port so that the model bench can hold the integrating node.
+.subckt lpf_filter VDD VSS IN OUT OUT_BUF OUT_OTA IBIAS RANGE VINT
 
 * blocks
 xbias  VDD VSS IBIAS TAIL IB                      lpf_bias
@@ -40,5 +41,5 @@ cw_range RANGE VSS  10f
 
 * ---- Top cell ----
 .subckt lpf_top VDD VSS IN OUT IBIAS RANGE
-xfilter VDD VSS IN OUT OUT OUT IBIAS RANGE lpf_filter
+xfilter VDD VSS IN OUT OUT OUT IBIAS RANGE VINT lpf_filter
 .ends lpf_top

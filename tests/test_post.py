@@ -11,17 +11,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.tables import write_table
+
 ROOT     = Path(__file__).resolve().parents[1]
 FIGURE   = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 LEVELS   = ("040", "055", "070")
-
-
-def write_table(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15s}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def post(script, folder=None, argument=None):
@@ -147,3 +141,33 @@ def test_noise_band_outside_data(tmp_path):
     assert result.returncode != 0
     assert figures == []
     assert "noise.dat" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# post_func.py
+# ---------------------------------------------------------------------------
+
+def func_record(tau_up, tau_step):
+    time = np.linspace(0, 0.535, 535001)
+    out = 0.55 * (1 - np.exp(-time / tau_up))
+    after = time >= 85e-3
+    out[after] = 0.70 - (0.70 - out[after][0]) * np.exp(-(time[after] - 85e-3) / tau_step)
+    return time, out
+
+
+def test_func(tmp_path):
+    time, out = func_record(2e-3, 1.6e-3)
+    write_table(tmp_path / "func.dat", {"time": time, "v(out)": out, "v(in)": out})
+    result, figures = post("post_func.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == [("powerup_ms", pytest.approx(2 * np.log(550), rel=1e-3)),
+                       ("span_settle_high_ms", pytest.approx(1.6 * np.log(150), rel=1e-3))]
+
+
+def test_func_unsettled(tmp_path):
+    time, out = func_record(20e-3, 1.6e-3)
+    write_table(tmp_path / "func.dat", {"time": time, "v(out)": out, "v(in)": out})
+    result, figures = post("post_func.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == []
+    assert "powerup_ms" in result.stderr

@@ -12,7 +12,7 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=OL}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VINT}
 
 T {diode stack on OL, four 2/8 units in series
-long stack for DIBL and matching at 40 pA} 0 -380 0 0 0.3 0.3 {}
+long stack for DIBL and matching at 53 pA (low range, tt)} 0 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MDL[3:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l1 lab=VDD,dl_[2:0]}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=OL}

@@ -1,0 +1,75 @@
+lpf model ota
+* ---------------------------------------------------------------------------
+* ota.sp  OTA transfer and output conductance, both ranges
+* ---------------------------------------------------------------------------
+* The filter's blocks are wired as in lpf_filter with VINT and the OTA's
+* sense of OUT held at the input level. The current into VINT is swept
+* against INP, and then against VINT with INP at the level.
+*
+* The transfer is a 2 s transient ramp, not a DC sweep, because DC sweeps of
+* the extracted core at -40 C jumped to false solutions (TAIL at 0.49 V,
+* 2.6 uA into VINT) at single points. INP follows a sinh of the ramp, so it
+* moves 90 mV/s at zero and 0.9 V/s at 300 mV, and the OTA's lag of 290 us
+* at most shifts the curve by 26 uV near zero.
+
+.include ../../spice/lpf_top.spice
+
+.param lev=0.55 rsel=0 span=0.3 bend=3
+
+* supplies
+vsup   vdd    0    {vdd}
+vref   vref   0    {vdd}
+
+* IBIAS from a reference with 1 GOhm output resistance
+iref   vref   nref {ibias}
+rrefo  nref   vref 1g
+rref   nref   ibias 10k
+cref   ibias  0    1p
+
+* bridge with 5 kOhm source, sense and VINT held
+vx     x      0    dc 0 pwl(0 -1 2 1)
+binp   insrc  0    v = lev + span * sinh(bend * v(x)) / sinh(bend)
+rin    insrc  inp  5k
+vinn   inn    0    dc {lev}
+vint   vint   0    dc {lev}
+
+* range pin, 10 kOhm
+vrng   rsrc   0    dc {rsel*vdd}
+rrng   rsrc   range 10k
+
+xdut   vdd 0 inp out out inn ibias range vint lpf_filter
+
+* converter input
+cload  out    0    10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let rs = 0
+foreach rname low high
+  foreach lev 040 055 070
+    let level = $lev / 100
+    alterparam rsel = $&rs
+    alterparam lev = $&level
+    reset
+
+    * transfer, 300 mV either side
+    tran 20m 2 0 20m
+    let vid = v(inp) - v(inn)
+    let iout = i(vint)
+    wrdata ota_{$rname}_{$lev}.dat vid iout
+
+    * output conductance, 50 mV either side
+    let from = level - 0.05
+    let to = level + 0.05
+    dc vint $&from $&to 10m
+    let vint = v(vint)
+    let iout = i(vint)
+    wrdata gout_{$rname}_{$lev}.dat vint iout
+  end
+  let rs = rs + 1
+end
+.endc
+
+.end

@@ -1,0 +1,70 @@
+lpf model small signal
+* ---------------------------------------------------------------------------
+* small.sp  capacitance on VINT and the OTA's lag, both ranges
+* ---------------------------------------------------------------------------
+* The filter's blocks are wired as in lpf_filter at an input level of 0.55 V.
+* The admittance of VINT, held with INP and the sense of OUT fixed, gives
+* C_INT with every load on the node. The current into VINT held, driven from
+* INP, gives the phase of the OTA's transconductance.
+
+.include ../../spice/lpf_top.spice
+
+.param rsel=0 drive_int=1 drive_inp=0
+
+* supplies
+vsup   vdd    0    {vdd}
+vref   vref   0    {vdd}
+
+* IBIAS from a reference with 1 GOhm output resistance
+iref   vref   nref {ibias}
+rrefo  nref   vref 1g
+rref   nref   ibias 10k
+cref   ibias  0    1p
+
+* bridge with 5 kOhm source, sense and VINT held
+vinp   insrc  0    dc 0.55 ac {drive_inp}
+rin    insrc  inp  5k
+vinn   inn    0    dc 0.55
+vint   vint   0    dc 0.55 ac {drive_int}
+
+* range pin, 10 kOhm
+vrng   rsrc   0    dc {rsel*vdd}
+rrng   rsrc   range 10k
+
+xdut   vdd 0 inp out out inn ibias range vint lpf_filter
+
+* converter input
+cload  out    0    10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let rs = 0
+foreach rname low high
+  alterparam rsel = $&rs
+
+  * capacitance on VINT
+  alterparam drive_int = 1
+  alterparam drive_inp = 0
+  reset
+  op
+  ac dec 20 1 1k
+  let cint = imag(-i(vint)) / (2 * pi * real(frequency))
+  wrdata cint_{$rname}.dat cint
+
+  * transconductance from INP
+  alterparam drive_int = 0
+  alterparam drive_inp = 1
+  reset
+  op
+  ac dec 20 1 1k
+  let gm = i(vint) / v(inp)
+  let gmre = real(gm)
+  let gmim = imag(gm)
+  wrdata lag_{$rname}.dat gmre gmim
+  let rs = rs + 1
+end
+.endc
+
+.end

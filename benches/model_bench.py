@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model_bench.py  block runs, model build and model against transistors
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+# The project root is put on the path, because Python starts a script with
+# only the script's own folder there.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lpf import model, post, wrdata
+from lpf.corner import CornerError, corner_frequency
+from lpf.noise import NoiseError, integrated_noise
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+BLOCK_DECKS   = ("benches/model/ota.sp", "benches/model/small.sp", "benches/model/noise.sp")
+FILTER_DECKS  = ("benches/ac.sp", "benches/noise.sp")
+
+LEVELS        = ("040", "055", "070")
+RANGES        = ("low", "high")
+NOISE_BAND    = (0.1, 1000.0)
+THD_POINT     = (0.3, 20.0)
+SPAN          = (0.40, 0.70)
+SETTLE_TOL    = 1e-3
+
+
+def block_init(folder):
+    """Folder of an init file for the block decks: signoff's, less ngbehavior.
+
+    The kit's HSPICE compatibility mode slows each DC sweep point of the
+    extracted core tenfold (1.7 s a point in the high range at tt), and the
+    block currents agree with it to 5e-5. The filter decks keep signoff's
+    init as it is, so their corners are the ac bench's.
+    """
+    signoff_init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not signoff_init.is_file():
+        raise post.PostError("SPICE_USERINIT_DIR holds no .spiceinit from signoff")
+    original = signoff_init.read_text().splitlines()
+    lines = [line for line in original if line.split()[:2] != ["set", "ngbehavior=hsa"]]
+    if len(lines) != len(original) - 1:
+        raise post.PostError(f"{signoff_init}: no single 'set ngbehavior=hsa' line")
+    target = folder / "block_init"
+    target.mkdir(exist_ok=True)
+    (target / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return target
+
+
+def prepare(deck, folder, header, netlist):
+    """Copy a deck into the run folder with the corner's header and cells."""
+    source = ROOT / deck
+    lines = source.read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {(source.parent / words[1]).resolve()}"
+        out.append(line)
+    target = folder / f"{source.parent.name}_{source.name}"
+    target.write_text("\n".join(out) + "\n")
+    return target
+
+
+def simulate(deck, folder, init=None):
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ)
+    if init is not None:
+        environment["SPICE_USERINIT_DIR"] = str(init)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise post.PostError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    text = log.read_text()
+    for marker in ("Error:", "ERROR", "simulation(s) aborted", "Timestep too small"):
+        if marker in text:
+            raise post.PostError(f"{deck.name}: '{marker}' in {log}")
+
+
+def run_decks(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise post.PostError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    init = block_init(folder)
+    for deck in BLOCK_DECKS:
+        simulate(prepare(deck, folder, header, netlist), folder, init)
+    for deck in FILTER_DECKS:
+        simulate(prepare(deck, folder, header, netlist), folder)
+
+
+# ---------------------------------------------------------------------------
+# Transistors
+# ---------------------------------------------------------------------------
+
+def transistor_corners(folder):
+    corners = {}
+    for band in RANGES:
+        for level in LEVELS:
+            path = folder / f"ac_{band}_{level}.dat"
+            data = wrdata.read(path, ("frequency", "g"))
+            try:
+                corners[band, level] = corner_frequency(data["frequency"], data["g"])
+            except CornerError as error:
+                raise post.PostError(f"{path}: {error}") from None
+    return corners
+
+
+def transistor_noise(folder):
+    path = folder / "noise.dat"
+    data = wrdata.read(path, ("frequency", "onoise_spectrum"))
+    try:
+        return integrated_noise(data["frequency"], data["onoise_spectrum"], *NOISE_BAND)
+    except NoiseError as error:
+        raise post.PostError(f"{path}: {error}") from None
+
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+
+def measure(folder):
+    run_decks(folder)
+    filter_model = model.read_blocks(folder, RANGES, LEVELS)
+    corners = transistor_corners(folder)
+    figures = []
+
+    # corner of each range and level
+    for band in RANGES:
+        for level in LEVELS:
+            modelled = model.corner_hz(filter_model.ranges[band], int(level) / 100)
+            figures.append(("fc_err_pct", 100 * abs(modelled / corners[band, level] - 1)))
+
+    # parameters at mid-span
+    for band in RANGES:
+        ranged = filter_model.ranges[band]
+        figures += [
+            (f"model_fc_{band}_hz", model.corner_hz(ranged, 0.55)),
+            (f"model_gm_{band}_ns", model.gm(ranged, 0.55) * 1e9),
+            (f"model_go_{band}_ps", float(ranged.g_o[LEVELS.index("055")]) * 1e12),
+            (f"model_lag_{band}_us", ranged.lag * 1e6),
+            (f"model_cint_{band}_pf", ranged.c_int * 1e12),
+            (f"model_offset_{band}_mv", model.offset(ranged, 0.55) * 1e3),
+        ]
+
+    # noise against the noise bench
+    total, ota_part, buffer_part = model.noise_rms(filter_model, "low", *NOISE_BAND)
+    figures += [("model_noise_uvrms", total * 1e6),
+                ("model_noise_ota_uvrms", ota_part * 1e6),
+                ("model_noise_buf_uvrms", buffer_part * 1e6),
+                ("model_noise_err_pct", 100 * abs(total / transistor_noise(folder) - 1))]
+
+    # large signal
+    figures.append(("model_thd_pct", model.thd_percent(filter_model, "high", *THD_POINT)))
+    for band in RANGES:
+        rising = model.settling_time(filter_model, band, *SPAN, tolerance=SETTLE_TOL)
+        falling = model.settling_time(filter_model, band, *reversed(SPAN), tolerance=SETTLE_TOL)
+        figures.append((f"model_settle_{band}_ms", max(rising, falling) * 1e3))
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise post.PostError(f"{name} is {value}")
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(post.run(measure))
