@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 JOBS       ?= 2
 
-.PHONY: all deps netlist layout layout-png test pytest signoff pending plots devices crossings mismatch clean
+.PHONY: all deps netlist layout layout-png test pytest signoff pending plots area devices crossings mismatch clean
 
 all: netlist
 
@@ -65,10 +65,15 @@ pending:
 
 test: pytest signoff pending
 
-# datasheet curves from the last whole sign-off run
+# datasheet curves and model records from the last whole sign-off run
+# The model is rebuilt from the block data of the model bench at tt.
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plot_curves.py build/signoff/lpf/spec
+
+# device and MIM area of the blocks that are not drawn
+area: netlist
+	$(PYTHON) doc/area_estimate.py build/xschem
 
 # device runs behind the design notes, outside CI
 # Each deck loads the kit itself, so its path follows PDK_ROOT.

@@ -123,20 +123,23 @@ finding that held, the fix taken and the run that covers it.
        moves about 12 % at the cap corners, so a model with the drawn value
        misses the transistors' corner by 12 % at ss_cold and ff_hot.
      - blocks model_fc at ss_cold and ff_hot
-     - C_INT with its loads is a parameter of the model measured at the
-       corner from lpf_cap. The model is not built yet.
-     - model_fc at every corner (pending, not built)
+     - C_INT is measured at each corner by the model bench, as the
+       imaginary part of VINT's admittance at the range's nominal corner
+       with lpf_cap, the core and mirror outputs, the buffer's input and the
+       wire load on the node (20.69 pF at tt, 18.33 pF at ff_hot).
+     - model_fc at every corner, each range at IN of 0.40, 0.55 and 0.70 V
    * - R12
      - Two model parameters can't be measured as first planned. The core's
        .noise leaves out the buffer, which reaches OUT through 1 - H(s), and
        a sweep of VINT gives only one slope and one intercept, so offset and
        leakage are one current there.
      - degrades the model's figures
-     - The OTA's and the buffer's noise densities are measured apart, and
-       the model keeps g_o and one offset current at VINT. The model is not
-       built yet.
-     - the model's noise against the noise bench; model_fc at IN of 0.40,
-       0.55 and 0.70 V (pending, not built)
+     - The model bench refers the OTA's noise (core, mirror and bias, VINT
+       held) to INP and the buffer's (VINT driven) to VINT, and fits each as
+       white plus flicker. The model keeps g_o and one offset current I_0 at
+       VINT at each level, and the OTA's transfer at each level.
+     - row model_noise (the model bench's noise against the noise deck run in
+       the same folder, at most 10 %); model_fc at IN of 0.40, 0.55 and 0.70 V
 
 2. Findings after the first cut
 ===============================

@@ -60,16 +60,16 @@ over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 | Filter loop phase margin              | 45 minimum    | 87.4     | 87.0  | deg   | met, extracted core   |
 | Pair inversion coefficient            | 0.1 minimum   | 0.114    |       |       | met, extracted core   |
 | Gm at IN 0.70 V over 0.55 V, ss_cold  | 0.95 minimum  |          | 0.983 |       | met, extracted core   |
-| Model corner against transistors      | 5             |          |       | %     | open, not built yet   |
+| Model corner against transistors      | 5             | 0.46     | 0.52  | %     | met, model            |
+| Model noise against the noise deck    | 10            | 1.2      | 1.5   | %     | met, model            |
 | Stretch: offset sigma, low range      | 3             | 3.10     |       | mV    | missed (stretch)      |
 | Stretch: offset sigma, high range     | 3             | 2.67     |       | mV    | met, extracted core   |
 | Stretch: systematic offset at 85 C    | 2             | 1.51     | 1.90  | mV    | met, extracted core   |
 
-The pair's inversion coefficient and the transconductance droop are rows of the
-project's own, and so is the sampled ratio, which every one of its 30 samples
-must meet. The run ends SIGNOFF OPEN, because the model of errors and noise,
-its bench and its fault are not built yet. Every open item is listed in
-signoff/pending, which `make test` prints. The low-range offset sigma misses
+The pair's inversion coefficient, the transconductance droop and the model's
+noise are rows of the project's own, and so is the sampled ratio, which every
+one of its 30 samples must meet. The run ends SIGNOFF PASS, and
+signoff/pending, which `make test` prints, lists no open item. The low-range offset sigma misses
 the 3 mV stretch row, which gates nothing, because the moderate-inversion pair
 has a tenth of the first cut's gate area.
 
@@ -81,6 +81,15 @@ between 9.720 and 9.734 at every corner and temperature. Its area
 count of 39 against 4. The picture below is made by `make layout-png`.
 
 ![Drawn core](doc/layout.png)
+
+A Python model of the loop (lpf/model.py) takes its parameters from block runs
+that the model bench makes at each corner of the sign-off run: the OTA's
+transfer at three input levels, its output conductance, offset current and
+lag, the integrating capacitance with its loads, and the noise densities of
+the OTA and the buffer. Its corner lies within 0.52 % of the transistors' at
+every corner, and it gives the long records (noise to 10 mHz, THD against
+amplitude and frequency, settling and the range change) that the benches
+can't hold.
 
 The datasheet (doc/datasheet.md) gives the full characteristics and curves.
 
@@ -114,7 +123,8 @@ The targets below are run by hand and never by CI.
 | make mismatch   | the offset and ac benches at tt with 30 and 300 mismatch samples         | build/mismatch/  |
 | make layout     | the GDS of lpf_core from layout/lpf_core.tcl (also run by make signoff)  | build/layout/    |
 | make layout-png | doc/layout.png from that GDS                                             | doc/             |
-| make plots      | the datasheet's curves from the last whole run of signoff/lpf.toml       | doc/             |
+| make plots      | the datasheet's curves and model records from the last whole run of signoff/lpf.toml | doc/ |
+| make area       | the gate and MIM area of the blocks that are not drawn                   | stdout           |
 
 The crossing corners are defined in benches/crossings.toml, outside signoff/,
 because CI runs every configuration in signoff/. The crossings and mismatch
@@ -129,8 +139,9 @@ The project is laid out as below.
 | xschem/      | leaf schematics, one block a file; gen/ holds two schematic generators                              |
 | spice/       | lpf_top and lpf_filter, the block wiring with estimated wire loads                                  |
 | benches/     | ngspice decks (ac, offset, thd, noise, idd, func, stab, pair, droop, core), post scripts, crossing corners |
+| benches/model/ | the model bench's block decks (OTA transfer, small signal, noise); benches/model_bench.py runs them |
 | benches/dev/ | device and probe decks behind the design notes                                                      |
-| lpf/         | corner, THD and band-noise measurements in Python                                                   |
+| lpf/         | corner, THD, band-noise and settling measurements, and the model of the loop, in Python            |
 | layout/      | lpf_core.tcl, the Magic script that draws the core, and the layout picture's generator              |
 | tests/       | pytest tests of the measurements; faults/ holds the planted faults as patches                       |
 | signoff/     | sign-off configurations of the filter and the drawn core, locked limits and the pending list        |

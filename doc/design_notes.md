@@ -399,3 +399,107 @@ largest sample, 10.489, sits 3.4 sigma above the mean and 0.011 below the
 limit. A normal spread of that mean and sigma puts about one part in four
 thousand above 10.5. The 30 samples of CI give an
 offset sigma a little above the 300-sample figure in both ranges.
+
+## 5. Model of errors and noise
+
+The model (lpf/model.py) solves C_INT dV_INT/dt = I_OTA(V_id, V_cm) + I_0 -
+g_o V_INT with V_OUT = V_INT. The model bench (benches/model_bench.py, bench
+model of signoff/lpf.toml) measures every parameter at the corner being
+judged, through the corner's header and netlists with the extracted core:
+
+| Parameter             | Block run                                                                         |
+|-----------------------|-----------------------------------------------------------------------------------|
+| I_OTA(V_id, V_cm)     | DC sweep of INP, 51 sinh-spaced points over 300 mV either side, VINT and INN at the level, each range at 0.40, 0.55 and 0.70 V |
+| g_o, I_0              | DC sweep of VINT 50 mV either side of the level, INP and INN at the level         |
+| C_INT                 | imaginary part of VINT's admittance at 10 Hz or 100 Hz, every load on the node    |
+| lag                   | phase of the current into VINT held, driven from INP, at 10 Hz or 100 Hz          |
+| OTA noise             | current into VINT held, referred to INP, fitted as white plus flicker             |
+| buffer noise          | OUT referred to VINT, fitted as white plus flicker                                |
+
+The same folder runs the ac and noise decks of the whole filter, so every
+comparison below is made at one corner in one run.
+
+### 5.1 High-range model corner 5 % low
+
+The first model took its corner as (Gm + g_o) / (2 pi C_INT) from the DC
+slope of I_OTA. Its bench at tt (block decks and the filter's ac deck in one
+folder, extracted core) gave 9.55 Hz and 92.7 Hz against the transistors'
+9.72 Hz and 97.6 Hz, errors of -1.8 % and -5.1 %.
+
+Cause: the current into VINT lags the input. A run of VINT held and INP
+driven gave a phase of -2.82 degrees at 100 Hz in the high range and -1.03
+degrees at 10 Hz in the low range, each a clean first-order lag (78 us and
+286 us, the same at both frequencies of each range). This is the lag of the
+gate lines and columns that lifts the high corner above the DC ratio (1.4).
+
+Fix: the lag is a model parameter, measured at each range's nominal corner,
+and the loop becomes C_INT s V_INT = Gm / (1 + s lag) (V_IN - V_INT) - g_o
+V_INT. The model bench then gave errors of 0.13 % to 0.44 % at tt over both
+ranges and three input levels. Section 5.5 gives the final bench's figures
+at each corner.
+
+### 5.2 Model noise 13 % low
+
+With each density fitted as white plus exactly 1/f, the model gave 38.3 uVrms
+from 0.1 Hz to 1 kHz in the low range at tt, against 44.1 uVrms from the noise
+deck.
+
+Cause: the buffer's input-referred density falls as f^-0.84, not f^-1 (71
+uV/rtHz at 10 mHz, 10.3 uV/rtHz at 1 Hz, 1.55 uV/rtHz at 100 Hz), as the kit's
+flicker exponents of 0.84 to 0.89 give. A slope of 1 fitted from 10 mHz to
+10 kHz read 1.10 uV/rtHz at 100 Hz. The same two measured densities, used
+point by point in place of the fits, matched the noise deck within 0.5 % from
+0.1 Hz to 1 kHz, so the parts and their paths (H and 1 - H) were right.
+
+Fix: the flicker exponent is fitted with the two terms (0.84 for the buffer,
+1.00 for the OTA at tt). The model then gave 44.66 uVrms, 1.2 % above the
+noise deck, and 48.86 uVrms at ff_hot, 1.5 % above.
+
+### 5.3 Block sweeps ten times slower under compatibility mode
+
+At ss_cold the first model bench had not finished its first transfer sweep
+after several minutes. Each DC sweep point of the extracted core cost 1.7 s
+in the high range at tt under signoff's init, which sets ngbehavior=hsa,
+against 0.17 s without it. One sweep at tt, high range, 0.55 V, gave the same
+currents in both modes within 5e-5.
+
+Fix: the block decks run with signoff's init less that one line, and the
+filter's ac and noise decks keep it whole, so the transistors' corner in the
+model bench is the ac bench's.
+
+### 5.4 False DC solutions at -40 C
+
+With the transfer as a DC sweep of 51 sinh-spaced points, the model bench
+stopped at ss_cold with a negative Gm in the low range at 0.40 V. One point,
+at 3.6 mV, read -1.7 nA into VINT, and without optran it read -2.6 uA. The
+node voltages there showed a false solution of the whole circuit (TAIL at
+0.49 V, DL at 12 mV, OUT at 0.548 V with VINT held at 0.40 V). The points on
+either side were correct, and neither itl2 = 400 nor abstol = 1e-15 moved it.
+
+Fix: the transfer is a 2 s transient ramp through the same sinh mapping, so
+INP moves 90 mV/s near zero and the OTA's lag of 290 us shifts the curve by
+26 uV at most. At tt, high range, 0.55 V, the ramp and the DC sweep agreed
+within 0.02 % in Gm and 0.74 pA over the curve, and each level at ss_cold
+took 16 s against 66 s. The model refuses a transfer with a step down of more
+than 1 % of its span and a VINT sweep that leaves its line by more than a
+tenth of its own swing, so a false point stops the bench with the file named.
+The model interpolates the transfer with a monotone cubic. At ff_hot a broken
+line through the 51 DC points gave 0.130 % THD against the cubic's 0.129 %.
+
+### 5.5 Model against the transistors at each corner
+
+The model bench gave the figures below, each from `signoff sim signoff/lpf.toml
+model --corner CORNER` with the extracted core. fc_err_pct is the larger of
+the six (two ranges, three input levels).
+
+| Figure                          | tt      | ss_cold | ff_hot  |
+|---------------------------------|---------|---------|---------|
+| fc_err_pct, largest (%)         | 0.46    | 0.50    | 0.52    |
+| Model corner, low range (Hz)    | 9.71    | 7.31    | 11.25   |
+| Model corner, high range (Hz)   | 97.24   | 72.54   | 113.69  |
+| C_INT with its loads (pF)       | 20.69   | 23.19   | 18.33   |
+| Gm, low range (nS)              | 1.238   | 1.047   | 1.273   |
+| Lag, low / high range (us)      | 286 / 78| 324 / 79| 211 / 77|
+| Model noise, low range (uVrms)  | 44.66   | 41.82   | 48.86   |
+| Against the noise deck (%)      | 1.2     | 0.8     | 1.5     |
+| Model THD, 300 mVpp, 20 Hz (%)  | 0.200   | 0.361   | 0.129   |
