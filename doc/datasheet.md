@@ -157,7 +157,7 @@ below gives its parameters at 0.55 V.
 | Model corner, high range        | 97.24    | 72.54    | 113.69   | Hz   |
 | Systematic offset, low range    | 0.97     | 0.47     | 1.89     | mV   |
 | Model noise, 0.1 Hz to 1 kHz    | 44.66    | 41.82    | 48.86    | uVrms|
-| Model THD, 300 mVpp, 20 Hz      | 0.200    | 0.361    | 0.129    | %    |
+| Model THD, 300 mVpp, 20 Hz, high| 0.200    | 0.361    | 0.129    | %    |
 
 The model's corner lies within 0.52 % of the transistors' at every corner,
 range and input level, and its noise within 1.5 % of the noise deck. Its THD
