@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from lpf.vectors import checked_pair
+
 DROP_DB       = 10 * np.log10(2.0)
 FLAT_DB       = 0.1
 FLAT_DECADES  = 1.0
@@ -20,16 +22,8 @@ def corner_frequency(frequency, gain, flat_db=FLAT_DB, flat_decades=FLAT_DECADES
     within flat_db over the lowest flat_decades of the sweep. The crossing is
     interpolated in (log10 f, dB).
     """
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=float)
-
     # input checks
-    if frequency.ndim != 1 or frequency.shape != gain.shape:
-        raise CornerError("frequency and gain must be 1-D arrays of equal length")
-    if frequency.size < 3:
-        raise CornerError(f"{frequency.size} points, too few for a corner")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise CornerError("non-finite frequency or gain")
+    frequency, gain = checked_pair(CornerError, "frequency", frequency, "gain", gain, minimum=3)
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise CornerError("frequency must be positive and rise strictly")
     if np.any(gain <= 0):

@@ -12,6 +12,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, minimize_scalar, nnls
 
 from lpf import noise, thd, wrdata
+from lpf.vectors import checked_pair
 
 MID_LEVEL                 = 0.55
 GM_WINDOW                 = 10e-3
@@ -42,15 +43,7 @@ class ModelError(ValueError):
 
 
 def _vectors(first_name, first, second_name, second, minimum):
-    first = np.asarray(first, dtype=float)
-    second = np.asarray(second, dtype=float)
-    if first.ndim != 1 or first.shape != second.shape:
-        raise ModelError(f"{first_name} and {second_name} must be 1-D arrays of equal length")
-    if first.size < minimum:
-        raise ModelError(f"{first.size} points, at least {minimum} are needed")
-    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
-        raise ModelError(f"non-finite {first_name} or {second_name}")
-    return first, second
+    return checked_pair(ModelError, first_name, first, second_name, second, minimum)
 
 
 def _finite(name, value):

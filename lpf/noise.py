@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from lpf.vectors import checked_pair
+
 EDGE_TOLERANCE = 1e-6
 
 
@@ -23,16 +25,8 @@ def _power_at(frequency, power, point):
 
 def integrated_noise(frequency, density, f_lo, f_hi):
     """Rms voltage in V of a density in V/sqrt(Hz) over f_lo..f_hi (Hz)."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-
     # input checks
-    if frequency.ndim != 1 or frequency.shape != density.shape:
-        raise NoiseError("frequency and density must be 1-D arrays of equal length")
-    if frequency.size < 2:
-        raise NoiseError(f"{frequency.size} points, too few to integrate")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise NoiseError("non-finite frequency or density")
+    frequency, density = checked_pair(NoiseError, "frequency", frequency, "density", density)
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise NoiseError("frequency must be positive and rise strictly")
     if np.any(density < 0):

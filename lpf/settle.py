@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from lpf.vectors import checked_pair
+
 
 class SettleError(ValueError):
     pass
@@ -15,16 +17,8 @@ def settling_time(time, value, t_from, t_to, final, tolerance):
     The exit from the band is interpolated between record points. A record
     that is still outside the band at t_to has not settled, which is an error.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-
     # input checks
-    if time.ndim != 1 or time.shape != value.shape:
-        raise SettleError("time and value must be 1-D arrays of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise SettleError("non-finite time or value")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise SettleError("time must rise strictly")
+    time, value = checked_pair(SettleError, "time", time, "value", value, rising=True)
     if not (np.isfinite(tolerance) and tolerance > 0):
         raise SettleError(f"tolerance {tolerance} must be positive")
     if not time[0] <= t_from < t_to <= time[-1]:

@@ -5,6 +5,8 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from lpf.vectors import checked_pair
+
 HARMONICS          = 10
 POINTS_PER_PERIOD  = 1024
 SAMPLES_PER_CYCLE  = 4
@@ -24,16 +26,8 @@ def harmonic_amplitudes(time, value, f0, periods=5, harmonics=HARMONICS,
     uneven, but every step must give SAMPLES_PER_CYCLE points per cycle of the
     highest harmonic.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-
     # input checks
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ThdError("time and value must be 1-D arrays of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ThdError("non-finite time or value")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise ThdError("time must rise strictly")
+    time, value = checked_pair(ThdError, "time", time, "value", value, rising=True)
     if not (np.isfinite(f0) and f0 > 0):
         raise ThdError(f"fundamental {f0} Hz must be positive")
     if int(periods) != periods or periods < 1:
