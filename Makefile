@@ -68,7 +68,7 @@ test: pytest signoff pending
 # datasheet curves and model records from the last whole sign-off run
 # The model is rebuilt from the block data of the model bench at tt.
 plots:
-	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m pip install -q matplotlib==3.11.2
 	$(PYTHON) doc/plot_curves.py build/signoff/lpf/spec
 
 # device and MIM area of the blocks that are not drawn

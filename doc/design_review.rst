@@ -5,9 +5,11 @@
 1. Findings
 ===========
 
-The plan was reviewed before any design work, by hand calculation against the
-SKY130 model cards and short runs of single devices. The table below keeps each
-finding that held, the fix taken and the run that covers it.
+The plan's design review (Design review of the lpf plan, section 1) found
+these faults before any design work, by reading and hand calculation against
+the SKY130 model cards, and checked its first finding by a DC sweep of single
+pfet_01v8 devices. The table below keeps each finding that held, the fix taken
+and the run that covers it.
 
 .. list-table::
    :header-rows: 1
