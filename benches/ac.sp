@@ -5,7 +5,7 @@ lpf ac bench
 
 .include ../spice/lpf_top.spice
 
-.param inlev=055 rsel=0
+.param inlev=055 rsel=0 ssel=0
 
 * supplies
 vsup   vdd    0    {vdd}
@@ -21,11 +21,13 @@ cref   ibias  0    1p
 vin    insrc  0    dc {inlev*10m} ac 1
 rin    insrc  in   5k
 
-* range pin, 10 kOhm
+* range pins, 10 kOhm
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
+vslw   ssrc   0    dc {ssel*vdd}
+rslw   ssrc   slow 10k
 
-xdut   vdd 0 in out ibias range lpf_top
+xdut   vdd 0 in out ibias range slow lpf_top
 
 * converter input
 cload  out    0    10p
@@ -34,18 +36,22 @@ cload  out    0    10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let rs = 0
-foreach rname low high
+* RANGE and SLOW of the low, high and slow ranges
+let k = 0
+foreach rname low high slow
+  let rs = k eq 1
+  let ss = k eq 2
   foreach lev 040 055 070
     alterparam rsel = $&rs
+    alterparam ssel = $&ss
     alterparam inlev = $lev
     reset
     op
-    ac dec 40 0.01 10k
+    ac dec 40 1m 10k
     let g = mag(v(out)/v(insrc))
     wrdata ac_{$rname}_{$lev}.dat g
   end
-  let rs = rs + 1
+  let k = k + 1
 end
 .endc
 

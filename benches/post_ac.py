@@ -14,7 +14,7 @@ from lpf import post, wrdata
 from lpf.corner import CornerError, corner_frequency
 
 LEVELS  = ("040", "055", "070")
-RANGES  = ("low", "high")
+RANGES  = ("low", "high", "slow")
 
 
 def measure(folder):
@@ -36,7 +36,9 @@ def measure(folder):
     for level in LEVELS:
         low = corners["low", level]
         high = corners["high", level]
-        figures += [("fc_low_hz", low), ("fc_high_hz", high), ("fc_ratio", high / low)]
+        slow = corners["slow", level]
+        figures += [("fc_low_hz", low), ("fc_high_hz", high), ("fc_ratio", high / low),
+                    ("fc_slow_hz", slow), ("fc_ratio_slow", low / slow)]
     return figures
 
 

@@ -6,15 +6,15 @@
 * OUT_BUF is the buffer's sense of OUT and OUT_OTA the OTA's. The top cell
 * joins both to OUT. The stab bench keeps them apart to break each loop.
 * VINT is a port so that the model bench can hold the integrating node.
-.subckt lpf_filter VDD VSS IN OUT OUT_BUF OUT_OTA IBIAS RANGE VINT
+.subckt lpf_filter VDD VSS IN OUT OUT_BUF OUT_OTA IBIAS RANGE SLOW VINT
 
 * blocks
 xbias  VDD VSS IBIAS TAIL IB                      lpf_bias
-xcore  VSS TAIL IN OUT_OTA DL DR GXL GXR OL VINT  lpf_core
-xpmir  VDD OL VINT                                lpf_pmir
-xrsw   VDD VSS RANGE DL DR GXL GXR                lpf_rsw
-xcap   VINT VSS                                   lpf_cap
-xbuf   VDD VSS VINT OUT_BUF OUT IB                lpf_buf
+xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OL VINT  lpf_core
+xpmir  VDD OL VINT                                      lpf_pmir
+xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR           lpf_rsw
+xcap   VINT VSS                                         lpf_cap
+xbuf   VDD VSS VINT OUT_BUF OUT IB                      lpf_buf
 
 * estimated wire loads, core ports to their blocks
 * The core is drawn and extracted, so its own tracks and spines are in its
@@ -28,6 +28,8 @@ cw_dl    DL    VSS   5f
 cw_gxl   GXL   VSS   5f
 cw_ol    OL    VSS   5f
 cw_dr    DR    VSS  35f
+cw_sl    SL    VSS   5f
+cw_sr    SR    VSS  35f
 cw_gxr   GXR   VSS  35f
 cw_vint  VINT  VSS  30f
 
@@ -36,10 +38,11 @@ cw_ib    IB    VSS  10f
 cw_out   OUT   VSS  40f
 cw_in    IN    VSS  20f
 cw_range RANGE VSS  10f
+cw_slow  SLOW  VSS  10f
 
 .ends lpf_filter
 
 * ---- Top cell ----
-.subckt lpf_top VDD VSS IN OUT IBIAS RANGE
-xfilter VDD VSS IN OUT OUT OUT IBIAS RANGE VINT lpf_filter
+.subckt lpf_top VDD VSS IN OUT IBIAS RANGE SLOW
+xfilter VDD VSS IN OUT OUT OUT IBIAS RANGE SLOW VINT lpf_filter
 .ends lpf_top

@@ -12,15 +12,15 @@ def label(x, y, net, right):
     lab_count[0] += 1
     out.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{lab_count[0]} lab={net}}}")
 
-def device(kind, rail, name, x, y, top, g, bottom, w, l):
-    out.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 model={kind} spiceprefix=X}}")
+def device(kind, rail, name, x, y, top, g, bottom, w, l, nf=1):
+    out.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} model={kind} spiceprefix=X}}")
     label(x + 20, y - 30, top, True)
     label(x - 20, y, g, False)
     label(x + 20, y + 30, bottom, True)
     label(x + 20, y, rail, True)
 
-def mos(name, x, y, d, g, s, w, l):
-    device("nfet_01v8", "VSS", name, x, y, d, g, s, w, l)
+def mos(name, x, y, d, g, s, w, l, nf=1):
+    device("nfet_01v8", "VSS", name, x, y, d, g, s, w, l, nf)
 
 def text(x, y, s, size=0.3):
     out.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -32,6 +32,12 @@ def inverter(tag, x, y, a, z, wp, wn, l):
     pmos("MP" + tag, x, y, z, a, "VDD", wp, l)
     mos("MN" + tag, x, y + 130, z, a, "VSS", wn, l)
 
+def nand(tag, x, y, a, b, z, stack):
+    pmos(f"MP{tag}A", x, y, z, a, "VDD", 1, 0.5)
+    pmos(f"MP{tag}B", x + 220, y, z, b, "VDD", 1, 0.5)
+    mos(f"MN{tag}A", x, y + 130, z, a, stack, 0.42, 0.5)
+    mos(f"MN{tag}B", x, y + 260, stack, b, "VSS", 0.42, 0.5)
+
 def nor(tag, x, y, a, b, z, stack):
     pmos(f"MP{tag}A", x, y, stack, a, "VDD", 1, 0.5)
     pmos(f"MP{tag}B", x, y + 130, z, b, stack, 1, 0.5)
@@ -41,19 +47,22 @@ def nor(tag, x, y, a, b, z, stack):
 out += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
 # ports, in subckt order
-for k, (sym, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "RANGE"), ("iopin", "DL"),
-                                ("iopin", "DR"), ("iopin", "GXL"), ("iopin", "GXR")]):
+for k, (sym, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "RANGE"), ("ipin", "SLOW"),
+                                ("iopin", "DL"), ("iopin", "DR"), ("iopin", "SL"), ("iopin", "SR"),
+                                ("iopin", "GXL"), ("iopin", "GXR")]):
     out.append(f"C {{{sym}.sym}} -400 {-560 + 30 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 
 rule = "-" * 64
 text(-420, -820, f"{rule}\nlpf_rsw.sch  range select, non-overlapping gate-line switches\n{rule}", 0.4)
 text(-420, -700, "typed out by xschem/gen/lpf_rsw_sch.py", 0.25)
 
-# input buffer
-text(0, -660, "input buffer", 0.4)
-inverter("IN1", 60, -560, "RANGE", "RANGE_N", 1, 0.42, 0.5)
+# input gates
+text(0, -660, "input gates, SLOW overrides RANGE", 0.4)
+inverter("SL1", -900, -560, "SLOW", "SLOW_N", 1, 0.42, 0.5)
+inverter("SL2", -600, -560, "SLOW_N", "SLOW_BUF", 1, 0.42, 0.5)
+nand("IN1", 60, -560, "RANGE", "SLOW_N", "RANGE_N", "RANGE_STACK")
 inverter("IN2", 360, -560, "RANGE_N", "RANGE_BUF", 1, 0.42, 0.5)
-text(0, -360, "L=0.5 cuts pfet leakage\nWp=1 centers the threshold")
+text(0, -230, "L=0.5 cuts pfet leakage\nWp=1 centers the threshold")
 
 # non-overlapping phases
 for row, (ph, drive, other, y) in enumerate([("JOIN", "RANGE_N", "GROUND", -100), ("GROUND", "RANGE_BUF", "JOIN", 420)]):
@@ -75,5 +84,15 @@ for k, (side, d, g) in enumerate([("L", "DL", "GXL"), ("R", "DR", "GXR")]):
     mos(f"MG{side}", 620 + 240 * k, 980, g, "GROUND", "VSS", 0.84, 4)
 text(0, 1060, "join, W=0.42 L=4\nIoff about 1 pA at 85 C\nRon far below the gate-line limit")
 text(560, 1060, "ground, W=0.84 L=4\nGX at VSS in under 3 us\nIoff about 1 pA at 85 C")
+
+# splitter switches and dumps
+text(0, 1300, "splitter switches and dumps", 0.4)
+for k, (side, d, s_, dump) in enumerate([("L", "DL", "SL", "DML"), ("R", "DR", "SR", "DMR")]):
+    mos(f"MSJ{side}", 60 + 240 * k, 1400, s_, "SLOW_N", d, 0.42, 4)
+    mos(f"MSD{side}", 620 + 240 * k, 1400, s_, "SLOW_BUF", dump, 0.42, 4)
+    mos(f"MDM{side}[13:0]", 1180 + 240 * k, 1400, dump, dump, "VSS", 36, 4, 8)
+text(0, 1480, "join, on but in the 1 Hz range\nnearly zero V_DS when off")
+text(560, 1480, "dump, on in the 1 Hz range")
+text(1120, 1480, "dump diode, 504/4 against the 56/4 on DL\nsame current density in the 1 Hz range\nholds the dump within 15 mV of DL")
 
 Path(__file__).resolve().parents[1].joinpath("lpf_rsw.sch").write_text("\n".join(out) + "\n")
