@@ -32,6 +32,10 @@ xdut   vdd 0 in out ibias range slow lpf_top
 * converter input
 cload  out    0    10p
 
+* The integrating node starts at the input level, so that Newton reaches the
+* operating point without ngspice's transient fallback, which can't settle it.
+.nodeset v(xdut.vint)={inlev*10m} v(out)={inlev*10m}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -2,13 +2,13 @@ lpf core bench
 * ---------------------------------------------------------------------------
 * core.sp  core transconductance, high range against low
 * ---------------------------------------------------------------------------
-* The core sits between its own bias, mirror and buffer, twice: once with
-* the switched gate lines on the divider gate lines (high range), once with
-* them on VSS (low range). VINT is held at the input level, so the current
-* into it is the core's output current alone.
+* The core sits between its own bias, mirror, range switch and buffer, three
+* times: RANGE high, RANGE low, and SLOW high. VINT is held at the input level
+* through 5 kOhm, so the current into its source is the core's output current.
 
 .include ../build/xschem/lpf_bias.spice
 .include ../build/xschem/lpf_pmir.spice
+.include ../build/xschem/lpf_rsw.spice
 .include ../build/xschem/lpf_buf.spice
 
 .param inlev=055
@@ -26,28 +26,58 @@ irefl  vref   nrefl {ibias}
 rrefol nrefl  vref  1g
 rrefl  nrefl  ibl   10k
 crefl  ibl    0     1p
+irefs  vref   nrefs {ibias}
+rrefos nrefs  vref  1g
+rrefs  nrefs  ibs   10k
+crefs  ibs    0     1p
 
-* inputs, differential ac on INP
-vinp   inp    0    dc {inlev*10m} ac 1
-vinn   inn    0    dc {inlev*10m}
+* inputs, differential ac on INP, 5 kOhm sources
+vinp   inp0   0    dc {inlev*10m} ac 1
+vinn   inn0   0    dc {inlev*10m}
+rinp   inp0   inp  5k
+rinn   inn0   inn  5k
+
+* range pins, 10 kOhm
+vhigh  rngh0  0    dc {vdd}
+rhigh  rngh0  rngh 10k
+vlow   rngl0  0    dc 0
+rlow   rngl0  rngl 10k
+vslow  slws0  0    dc {vdd}
+rslow  slws0  slws 10k
+vfast  slwf0  0    dc 0
+rfast  slwf0  slwf 10k
 
 * high range
-xbiash vdd 0 ibh tailh ibufh                        lpf_bias
-xcoreh 0 tailh inp inn dlh drh dlh drh olh vinth    lpf_core
-xpmirh vdd olh vinth                                lpf_pmir
-vouth  vinth  0    dc {inlev*10m}
+xbiash vdd 0 ibh tailh ibufh vcnh                              lpf_bias
+xcoreh 0 tailh inp inn dlh drh slh srh gxlh gxrh olh vcrh      lpf_core
+xpmirh vdd 0 vcnh olh vcrh vinth                             lpf_pmir
+xrswh  vdd 0 rngh slwf dlh drh slh srh gxlh gxrh               lpf_rsw
+vouth  vinth0 0    dc {inlev*10m}
+routh  vinth0 vinth 5k
 
 * low range
-xbiasl vdd 0 ibl taill ibufl                        lpf_bias
-xcorel 0 taill inp inn dll drl 0 0 oll vintl        lpf_core
-xpmirl vdd oll vintl                                lpf_pmir
-voutl  vintl  0    dc {inlev*10m}
+xbiasl vdd 0 ibl taill ibufl vcnl                              lpf_bias
+xcorel 0 taill inp inn dll drl sll srl gxll gxrl oll vcrl      lpf_core
+xpmirl vdd 0 vcnl oll vcrl vintl                             lpf_pmir
+xrswl  vdd 0 rngl slwf dll drl sll srl gxll gxrl               lpf_rsw
+voutl  vintl0 0    dc {inlev*10m}
+routl  vintl0 vintl 5k
+
+* 1 Hz range
+xbiass vdd 0 ibs tails ibufs vcns                              lpf_bias
+xcores 0 tails inp inn dls drs sls srs gxls gxrs ols vcrs      lpf_core
+xpmirs vdd 0 vcns ols vcrs vints                             lpf_pmir
+xrsws  vdd 0 rngl slws dls drs sls srs gxls gxrs               lpf_rsw
+vouts  vints0 0    dc {inlev*10m}
+routs  vints0 vints 5k
 
 * buffers on VINT, loaded as in the filter
-xbufh  vdd 0 vinth outh outh ibufh                  lpf_buf
-xbufl  vdd 0 vintl outl outl ibufl                  lpf_buf
+xbufh  vdd 0 vinth outh outh ibufh                             lpf_buf
+xbufl  vdd 0 vintl outl outl ibufl                             lpf_buf
+xbufs  vdd 0 vints outs outs ibufs                             lpf_buf
 coh    outh   0    10p
 col    outl   0    10p
+cos    outs   0    10p
 
 .control
 set num_threads=1
@@ -57,8 +87,11 @@ foreach lev 040 055 070
   ac lin 1 0.1 0.1
   let gm_high = mag(i(vouth))
   let gm_low = mag(i(voutl))
+  let gm_slow = mag(i(vouts))
   let gm_ratio = gm_high / gm_low
   print gm_ratio
+  let gm_ratio_slow = gm_low / gm_slow
+  print gm_ratio_slow
 end
 .endc
 

@@ -25,7 +25,11 @@ rin    insrc  in   5k
 vrng   rsrc   0    pwl(0 0 1m {vdd} 115m {vdd} 115.001m 0 510m 0 510.001m {vdd})
 rrng   rsrc   range 10k
 
-xdut   vdd 0 in out ibias range lpf_top
+* SLOW low, 10 kOhm
+vslw   ssrc   0    dc 0
+rslw   ssrc   slow 10k
+
+xdut   vdd 0 in out ibias range slow lpf_top
 
 * converter input
 cload  out    0    10p

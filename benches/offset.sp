@@ -5,7 +5,7 @@ lpf offset bench
 
 .include ../spice/lpf_top.spice
 
-.param rsel=0
+.param rsel=0 ssel=0
 
 * supplies
 vsup   vdd    0    {vdd}
@@ -21,20 +21,27 @@ cref   ibias  0    1p
 vin    insrc  0    dc 0.55
 rin    insrc  in   5k
 
-* range pin, 10 kOhm
+* range pins, 10 kOhm
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
+vslw   ssrc   0    dc {ssel*vdd}
+rslw   ssrc   slow 10k
 
-xdut   vdd 0 in out ibias range lpf_top
+xdut   vdd 0 in out ibias range slow lpf_top
 
 * converter input
 cload  out    0    10p
+
+* The integrating node starts at the input level, so that Newton reaches the
+* operating point without ngspice's transient fallback, which can't settle it.
+.nodeset v(xdut.vint)=0.55 v(out)=0.55
 
 .control
 set num_threads=1
 
 * low range
 alterparam rsel = 0
+alterparam ssel = 0
 reset
 op
 let offset_low_mv = (v(out) - v(in)) * 1000
@@ -50,6 +57,15 @@ let offset_high_mv = (v(out) - v(in)) * 1000
 let sys_offset_mv = abs(offset_high_mv)
 print offset_high_mv
 print sys_offset_mv
+
+* 1 Hz range, RANGE left high to show that SLOW overrides it
+alterparam ssel = 1
+reset
+op
+let offset_slow_mv = (v(out) - v(in)) * 1000
+let sys_offset_slow_mv = abs(offset_slow_mv)
+print offset_slow_mv
+print sys_offset_slow_mv
 .endc
 
 .end

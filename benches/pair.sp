@@ -2,18 +2,20 @@ lpf pair bench
 * ---------------------------------------------------------------------------
 * pair.sp  input pair inversion coefficient
 * ---------------------------------------------------------------------------
-* The core sits between its own bias, mirror and buffer with VINT held at the
-* input level. DL and DR are held by 0 V probes at 0.40 V, near their own
-* level, so the diode arrays carry a fixed current and the change in each
-* probe's current is the pair's own small-signal drain current. A 0 V probe
-* in TAIL gives the pair's current. The reference runs at IBIAS times wscale:
-* at 1 it gives the operating point, at 0.01 the weak-inversion plateau of
-* gm/ID, and a sweep upward finds the specific current, where gm/ID is 0.618
-* of the plateau (IC = 1 in the EKV sense).
+* The core sits between its own bias, mirror, range switch and buffer in the
+* high range, with VINT held at the input level. DL and DR are held by 0 V
+* probes at 0.40 V, near their own level, so the diode arrays carry a fixed
+* current and the change in each probe's current is the pair's own
+* small-signal drain current. A 0 V probe in TAIL gives the pair's current.
+* The reference runs at IBIAS times wscale: at 1 it gives the operating
+* point, at 0.01 the weak-inversion plateau of gm/ID, and a sweep upward finds
+* the specific current, where gm/ID is 0.618 of the plateau (IC = 1 in the
+* EKV sense).
 
 .include ../build/xschem/lpf_bias.spice
 .include ../build/xschem/lpf_core.spice
 .include ../build/xschem/lpf_pmir.spice
+.include ../build/xschem/lpf_rsw.spice
 .include ../build/xschem/lpf_buf.spice
 
 .param wscale=1
@@ -35,12 +37,19 @@ vinn   inn0   0    dc 0.55 ac 0.5 180
 rinp   inp0   inp  5k
 rinn   inn0   inn  5k
 
+* ---- Range pins, RANGE high and SLOW low, 10 kOhm ----
+vrng   rsrc   0    dc {vdd}
+rrng   rsrc   range 10k
+vslw   ssrc   0    dc 0
+rslw   ssrc   slow 10k
+
 * ---- Pair in its core ----
-xbias  vdd 0 ib tail ibo                       lpf_bias
+xbias  vdd 0 ib tail ibo vcn                              lpf_bias
 vtail  tail   tailc dc 0
-xcore  0 tailc inp inn dl dr dl dr ol vint     lpf_core
-xpmir  vdd ol vint                             lpf_pmir
-xbuf   vdd 0 vint out out ibo                  lpf_buf
+xcore  0 tailc inp inn dl dr sl sr gxl gxr ol vcr         lpf_core
+xpmir  vdd 0 vcn ol vcr vint                              lpf_pmir
+xrsw   vdd 0 range slow dl dr sl sr gxl gxr               lpf_rsw
+xbuf   vdd 0 vint out out ibo                             lpf_buf
 vint   vint   0    dc 0.55
 vdl    dl     0    dc 0.40
 vdr    dr     0    dc 0.40

@@ -10,7 +10,7 @@ lpf stab bench
 
 .include ../spice/lpf_top.spice
 
-.param inlev=040 rsel=0 probe_buf=0 probe_lpf=0
+.param inlev=040 rsel=0 ssel=0 probe_buf=0 probe_lpf=0
 
 * supplies
 vsup   vdd    0    {vdd}
@@ -26,11 +26,13 @@ cref   ibias  0    1p
 vin    insrc  0    dc {inlev*10m}
 rin    insrc  in   5k
 
-* range pin, 10 kOhm
+* range pins, 10 kOhm
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
+vslw   ssrc   0    dc {ssel*vdd}
+rslw   ssrc   slow 10k
 
-xdut   vdd 0 in out outb outc ibias range vint lpf_filter
+xdut   vdd 0 in out outb outc ibias range slow vint lpf_filter
 
 * probes
 vpbuf  outb   out  dc 0 ac {probe_buf}
@@ -38,6 +40,10 @@ vplpf  outc   out  dc 0 ac {probe_lpf}
 
 * converter input
 cload  out    0    10p
+
+* The integrating node starts at the input level, so that Newton reaches the
+* operating point without ngspice's transient fallback, which can't settle it.
+.nodeset v(vint)={inlev*10m} v(out)={inlev*10m}
 
 .control
 set num_threads=1
@@ -79,6 +85,23 @@ foreach lev 040 070
     let lpf_pm_deg = 180 + deg_unity
     print lpf_pm_deg
   end
+
+  * filter loop, 1 Hz range, a figure of its own
+  alterparam rsel = 0
+  alterparam ssel = 1
+  reset
+  ac dec 40 0.001 1meg
+  let loop = -v(out) / v(outc)
+  let loop_mag = mag(loop)
+  let loop_deg = 180 / pi * ph(loop)
+  meas ac f_unity when loop_mag = 1 fall = 1
+  meas ac deg_unity find loop_deg at = f_unity
+  if deg_unity > 0
+    let deg_unity = deg_unity - 360
+  end
+  let lpf_pm_slow_deg = 180 + deg_unity
+  print lpf_pm_slow_deg
+  alterparam ssel = 0
 end
 .endc
 

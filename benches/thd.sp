@@ -19,14 +19,20 @@ cref   ibias  0    1p
 vin    insrc  0    dc 0.55 sin(0.55 0.15 20)
 rin    insrc  in   5k
 
-* range pin high, 10 kOhm
+* range pins, RANGE high and SLOW low, 10 kOhm
 vrng   rsrc   0    dc {vdd}
 rrng   rsrc   range 10k
+vslw   ssrc   0    dc 0
+rslw   ssrc   slow 10k
 
-xdut   vdd 0 in out ibias range lpf_top
+xdut   vdd 0 in out ibias range slow lpf_top
 
 * converter input
 cload  out    0    10p
+
+* The integrating node starts at the input level, so that Newton reaches the
+* operating point without ngspice's transient fallback, which can't settle it.
+.nodeset v(xdut.vint)=0.55 v(out)=0.55
 
 .control
 set num_threads=1

@@ -1,18 +1,25 @@
 # ---------------------------------------------------------------------------
-# lpf_core.tcl  drawn core: input pair and divider rows
+# lpf_core.tcl  drawn core: pair, splitter and divider rows
 # ---------------------------------------------------------------------------
 # Metal plan: metal1 stubs from device terminals to their tracks, metal2
-# tracks along each row (gate lines above the devices, drains and sources
-# below), metal3 spines at the row ends joining one net across rows (DL GXL
-# OL on the west, DR GXR VINT mirrored on the east). VSS tracks end on the
-# substrate tap ring, TAIL tracks on the n-well ring.
+# tracks along each row, metal3 spines at the row ends joining one net across
+# rows (DL SL GXL VSS OL on the west, DR SR GXR VSS VINT mirrored on the
+# east, PL and PR inside the n-well ring). The tracks next to a device row
+# are VSS or nets of one side only, VSS tracks part OL from VINT and DL from
+# DR, and metal2 over every tap strip shields one row from the next.
 
 # ---- Sizes -----------------------------------------------------------------
 
 set PAIR_DEV  sky130_fd_pr__pfet_01v8   ;# or sky130_fd_pr__pfet_01v8_lvt
 set PAIR_W    2       ;# um, one pair unit
 set PAIR_L    1       ;# um
-set PAIR_N    10      ;# units a side: MPL (INN -> DL), MPR (INP -> DR)
+set PAIR_N    10      ;# units a side: MPL (INN -> PL), MPR (INP -> PR)
+
+set SPLIT_DEV sky130_fd_pr__pfet_01v8
+set SPLIT_W   2       ;# um, one splitter unit, gate on VSS
+set SPLIT_L   8       ;# um
+set SPLIT_N   40      ;# units a side: MSFL, MSSL (PL), MSFR, MSSR (PR)
+set SPLIT_K   4       ;# units a side on DL and DR, the rest on SL and SR
 
 set DIV_DEV   sky130_fd_pr__nfet_01v8
 set DIV_W     0.5     ;# um, one divider unit
@@ -21,10 +28,12 @@ set DIV_S     112     ;# diode-connected input units a side: MIL, MIR
 set DIV_NCOL  39      ;# columns a side
 set DIV_K     4       ;# fixed columns a side, gates on DL and DR
 set DIV_P     5       ;# units in series in one column
+set DIV_NBAL  0       ;# idle columns on VINT alone, gates on VSS (MCBR)
 
 # ---- Floorplan -------------------------------------------------------------
 
 set COLS_PER_ROW 12   ;# column strips in one divider row, both sides
+set SPLIT_PER_ROW 28  ;# splitter units in one row, both sides
 set GAP     0.6       ;# between neighbouring devices in a row
 set CLEAR   0.5       ;# device to its first track
 set TRACK   0.8       ;# metal2 track pitch
@@ -36,6 +45,7 @@ set SPINE_W 0.4       ;# metal3 spine width
 set BLOCK_GAP 3.0     ;# n-well ring to substrate ring
 
 set OUT build/layout/lpf_core.gds
+if {[info exists env(LPF_CORE_GDS)]} { set OUT $env(LPF_CORE_GDS) }
 
 # ---- Helpers ---------------------------------------------------------------
 
@@ -93,7 +103,8 @@ proc gen {dev w l nf} {
 #   cx    centres of the nf+1 diffusion contacts, west to east
 #   dy    diffusion bottom and top
 #   bar   metal1 over the gate contacts: x1 y1 x2 y2
-#   bot   bottom of the poly
+#   lo    bottom of the poly
+#   hi    top of the poly or the gate bar
 #   w     width of the diffusion
 proc measure {cell dtype ctype nf} {
     load $cell
@@ -107,18 +118,24 @@ proc measure {cell dtype ctype nf} {
     for {set i 0} {$i <= $nf} {incr i} {
         lappend cx [expr {$x1 + $i * ($x2 - $x1) / $nf}]
     }
+    set bar [list [expr {[lindex $g 0] - 0.06}] [expr {[lindex $g 1] - 0.03}] \
+                  [expr {[lindex $g 2] + 0.06}] [expr {[lindex $g 3] + 0.03}]]
     return [dict create cx $cx \
         dy  [list [lindex $d 1] [lindex $d 3]] \
-        bar [list [expr {[lindex $g 0] - 0.06}] [expr {[lindex $g 1] - 0.03}] \
-                  [expr {[lindex $g 2] + 0.06}] [expr {[lindex $g 3] + 0.03}]] \
-        bot [lindex $p 1] \
+        bar $bar \
+        lo  [lindex $p 1] \
+        hi  [expr {max([lindex $p 3], [lindex $bar 3])}] \
         w   [expr {[lindex $d 2] - [lindex $d 0]}]]
 }
 
-# cell origin at (x, y)
-proc place {cell x y} {
+# cell origin at (x, y), upside down when flip is 1
+proc place {cell x y flip} {
     setbox $x $y $x $y
-    getcell $cell child 0 0
+    if {$flip} {
+        getcell $cell v child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
 }
 
 # ---- Devices ---------------------------------------------------------------
@@ -126,6 +143,10 @@ proc place {cell x y} {
 # pair unit and its dummies
 set pcell [gen $PAIR_DEV $PAIR_W $PAIR_L 1]
 set G(pair) [measure $pcell pdiff pdiffc 1]
+
+# splitter unit and its dummies
+set xcell [gen $SPLIT_DEV $SPLIT_W $SPLIT_L 1]
+set G(split) [measure $xcell pdiff pdiffc 1]
 
 # divider input unit and its dummies
 set ucell [gen $DIV_DEV $DIV_W $DIV_L 1]
@@ -155,9 +176,12 @@ set dcell [gen $DIV_DEV $DIV_W $DIV_L $DIV_P]
 set G(dstrip) $G(strip)
 
 # ---- Rows ------------------------------------------------------------------
-# An item is {kind geometry cell side gate nets tie}. The gate net is the
-# line above the row, or "" where the gate is tied to the west contact
-# (tie 1). Nets name each diffusion contact west to east, "" for none.
+# An item is {kind geometry cell side gate nets tie flip}. The gate net names
+# a track, or is "" where the gate is tied to a contact (tie 1 west, 2 east). Nets
+# name each diffusion contact west to east, "" for none. A flipped item is
+# drawn upside down, its gate toward the tracks below. A row lists its tracks
+# outward from the devices, and a suffix after a dot (VSS.1) names one more
+# track of the same net.
 
 proc repeat {count value} {
     set out {}
@@ -186,43 +210,98 @@ proc interleave {count per_row} {
     return $rows
 }
 
+# indices of k units spread over a side's n
+proc spread {k n} {
+    set out {}
+    for {set m 0} {$m < $k} {incr m} {
+        lappend out [expr {int(($m + 0.5) * $n / $k)}]
+    }
+    return $out
+}
+
 # pair
-set items [list [list D pair $pcell D "" {TAIL TAIL} 1]]
+set items [list [list D pair $pcell D "" {TAIL TAIL} 1 0]]
 foreach side [lindex [interleave [expr {2 * $PAIR_N}] [expr {2 * $PAIR_N}]] 0] {
     if {$side eq "L"} {
-        lappend items [list U pair $pcell L INN {DL TAIL} 0]
+        lappend items [list U pair $pcell L INN {PL TAIL} 0 0]
     } else {
-        lappend items [list U pair $pcell R INP {DR TAIL} 0]
+        lappend items [list U pair $pcell R INP {PR TAIL} 0 0]
     }
 }
-lappend items [list D pair $pcell D "" {TAIL TAIL} 1]
-set pairrow [dict create name pair items $items above {INN INP} below {DL DR TAIL}]
+lappend items [list D pair $pcell D "" {TAIL TAIL} 1 0]
+set pairrow [dict create name pair items $items above {INN INP} below {TAIL PL VSS PR}]
+
+# splitter, the units on DL and DR spread over each side's sequence
+# One side of a row is drawn upside down, so the tracks above hold that side's
+# nets and those below the other's. The flipped side alternates from row to
+# row, so the facing tracks of two rows belong to one side.
+set xfixed [spread $SPLIT_K $SPLIT_N]
+set splitrows {}
+set count(L) 0
+set count(R) 0
+set r 0
+foreach sides [interleave [expr {2 * $SPLIT_N}] $SPLIT_PER_ROW] {
+    set up [expr {$r % 2 ? "L" : "R"}]
+    set dn [expr {$r % 2 ? "R" : "L"}]
+    set items [list [list D split $xcell D "" [list P$dn P$dn] 1 0]]
+    foreach side $sides {
+        set drain [expr {[lsearch $xfixed $count($side)] >= 0 ? "D$side" : "S$side"}]
+        incr count($side)
+        if {$side eq $up} {
+            lappend items [list U split $xcell $side VSS [list P$side $drain] 0 1]
+        } else {
+            lappend items [list U split $xcell $side VSS.1 [list P$side $drain] 0 0]
+        }
+    }
+    lappend items [list D split $xcell D "" [list P$dn P$dn] 1 0]
+    lappend splitrows [dict create name split$r items $items \
+        above [list VSS.1 P$up S$up D$up] below [list VSS P$dn S$dn D$dn]]
+    incr r
+}
 
 # divider columns, fixed ones spread over each side's sequence
-set fixed {}
-for {set m 0} {$m < $DIV_K} {incr m} {
-    lappend fixed [expr {int(($m + 0.5) * $DIV_NCOL / $DIV_K)}]
-}
+# The track order swaps sides from row to row, so that GXL meets OL as often
+# as GXR meets VINT. The idle columns on VINT close the last row.
+set fixed [spread $DIV_K $DIV_NCOL]
 set dummy_nets [repeat [expr {$DIV_P + 1}] VSS]
+set idle_nets [concat VINT [repeat [expr {$DIV_P - 1}] ""] VSS]
+set seqs [interleave [expr {2 * $DIV_NCOL}] $COLS_PER_ROW]
 set colrows {}
 set count(L) 0
 set count(R) 0
 set r 0
-foreach sides [interleave [expr {2 * $DIV_NCOL}] $COLS_PER_ROW] {
-    set items [list [list D dstrip $dcell D "" $dummy_nets 1]]
+foreach sides $seqs {
+    set items [list [list D dstrip $dcell D "" $dummy_nets 1 0]]
+    set idle [expr {$r == [llength $seqs] - 1 ? $DIV_NBAL : 0}]
+    for {set i 0} {$i < $idle / 2} {incr i} {
+        lappend items [list U strip $scell B VSS.2 $idle_nets 0 0]
+    }
     foreach side $sides {
         set drain [expr {$side eq "L" ? "OL" : "VINT"}]
         set nets [concat $drain [repeat [expr {$DIV_P - 1}] ""] VSS]
         set line [expr {[lsearch $fixed $count($side)] >= 0 ? "D$side" : "GX$side"}]
         incr count($side)
-        lappend items [list U strip $scell $side $line $nets 0]
+        lappend items [list U strip $scell $side $line $nets 0 0]
     }
-    lappend items [list D dstrip $dcell D "" $dummy_nets 1]
-    lappend colrows [dict create name col$r items $items above {GXL DL DR GXR} below {OL VINT VSS}]
+    for {set i [expr {$idle / 2}]} {$i < $idle} {incr i} {
+        lappend items [list U strip $scell B VSS.2 $idle_nets 0 0]
+    }
+    lappend items [list D dstrip $dcell D "" $dummy_nets 1 0]
+    if {$r % 2 == 0} {
+        set above {GXL GXR VSS.2 DL VSS.3 DR}
+        set below {VSS OL VSS.1 VINT}
+    } else {
+        set above {GXR GXL VSS.2 DR VSS.3 DL}
+        set below {VSS VINT VSS.1 OL}
+    }
+    lappend colrows [dict create name col$r items $items above $above below $below]
     incr r
 }
 
 # divider inputs, rows about as wide as a column row
+# Each row flips one side, alternating as in the splitter. The gate bar of a
+# diode unit faces the other side's tracks, so two VSS tracks part them, and
+# a unit turns its VSS contact toward a neighbour of the other side.
 set upitch [expr {[dict get $G(unit) w] + $GAP}]
 set spitch [expr {[dict get $G(strip) w] + $GAP}]
 set nmax [expr {max(2, int($COLS_PER_ROW * $spitch / $upitch) / 2 * 2)}]
@@ -231,12 +310,25 @@ set nper [expr {int(ceil(2.0 * $DIV_S / $nrows / 2.0)) * 2}]
 set inrows {}
 set r 0
 foreach sides [interleave [expr {2 * $DIV_S}] $nper] {
-    set items [list [list D unit $ucell D "" {VSS VSS} 1]]
+    set up [expr {$r % 2 ? "L" : "R"}]
+    set dn [expr {$r % 2 ? "R" : "L"}]
+    set items [list [list D unit $ucell D "" {VSS VSS} 1 0]]
+    set i 0
     foreach side $sides {
-        lappend items [list U unit $ucell $side "" [list D$side VSS] 1]
+        set vss [expr {$side eq $up ? "VSS.1" : "VSS"}]
+        if {[lindex $sides [expr {$i - 1}]] ni [list "" $side] && $i > 0} {
+            set nets [list $vss D$side]
+            set tie 2
+        } else {
+            set nets [list D$side $vss]
+            set tie 1
+        }
+        lappend items [list U unit $ucell $side "" $nets $tie [expr {$side eq $up}]]
+        incr i
     }
-    lappend items [list D unit $ucell D "" {VSS VSS} 1]
-    lappend inrows [dict create name in$r items $items above {} below {DL DR VSS}]
+    lappend items [list D unit $ucell D "" {VSS VSS} 1 0]
+    lappend inrows [dict create name in$r items $items \
+        above [list VSS.1 VSS.2 D$up] below [list VSS VSS.3 D$dn]]
     incr r
 }
 
@@ -251,14 +343,55 @@ set divrows [concat [lrange $colrows 0 [expr {$half - 1}]] $inrows \
 load lpf_core
 box values 0 0 0 0
 
-# track y of each (row, net), and x of the vias on it
+# track y of each (row, track), and x of the vias on it
 array set TY {}
 array set TX {}
 
-proc track_via {row net x} {
+proc track_via {row track x} {
     global TY TX
-    via1 $x $TY($row,$net)
-    lappend TX($row,$net) $x
+    via1 $x $TY($row,$track)
+    lappend TX($row,$track) $x
+}
+
+# y of a point given in a cell's own um, once placed at y
+proc celly {y flip v} {
+    return [expr {$flip ? $y - $v : $y + $v}]
+}
+
+# metal1 between two heights given in either order
+proc vrect {x1 x2 ya yb} {
+    rect metal1 $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+}
+
+# A stub leaves its device on the side away from its other terminals.
+proc check_side {row track y ty up} {
+    if {($ty > $y) != $up} { error "$row: track $track on the wrong side" }
+}
+
+# reach of a row's devices above and below their origins
+proc row_reach {row} {
+    global G
+    set up 0.0
+    set dn 0.0
+    foreach it [dict get $row items] {
+        set g $G([lindex $it 1])
+        set hi [dict get $g hi]
+        set lo [dict get $g lo]
+        if {[lindex $it 7]} {
+            lassign [list [expr {-$lo}] [expr {-$hi}]] hi lo
+        }
+        set up [expr {max($up, $hi)}]
+        set dn [expr {max($dn, -$lo)}]
+    }
+    return [list $up $dn]
+}
+
+# height of a row with its tracks, above and below its device origins
+proc row_extent {row} {
+    global CLEAR TRACK
+    lassign [row_reach $row] up dn
+    return [list [expr {$up + $CLEAR + [llength [dict get $row above]] * $TRACK}] \
+                 [expr {$dn + $CLEAR + [llength [dict get $row below]] * $TRACK}]]
 }
 
 # draw one row with its device origins at y; returns the row's x extent
@@ -275,54 +408,64 @@ proc draw_row {row y} {
     set x [expr {-($total - $GAP) / 2.0}]
 
     # track heights
-    set g0 $G([lindex [lindex $items 0] 1])
-    set ytop [expr {$y + [lindex [dict get $g0 bar] 3] + $CLEAR + $TRACK / 2.0}]
-    set ybot [expr {$y + [dict get $g0 bot] - $CLEAR - $TRACK / 2.0}]
+    lassign [row_reach $row] up dn
+    set ytop [expr {$y + $up + $CLEAR + $TRACK / 2.0}]
+    set ybot [expr {$y - $dn - $CLEAR - $TRACK / 2.0}]
     set t 0
-    foreach net [dict get $row above] {
-        set TY($name,$net) [expr {$ytop + $t * $TRACK}]
+    foreach track [dict get $row above] {
+        set TY($name,$track) [expr {$ytop + $t * $TRACK}]
         incr t
     }
     set t 0
-    foreach net [dict get $row below] {
-        set TY($name,$net) [expr {$ybot - $t * $TRACK}]
+    foreach track [dict get $row below] {
+        set TY($name,$track) [expr {$ybot - $t * $TRACK}]
         incr t
     }
 
     set xmin $x
     foreach it $items {
-        lassign $it kind geo cell side gnet nets tie
+        lassign $it kind geo cell side gnet nets tie flip
         set g $G($geo)
         set w [dict get $g w]
         set ox [expr {$x + $w / 2.0}]
-        place $cell $ox $y
+        place $cell $ox $y $flip
         lassign [dict get $g bar] bx1 by1 bx2 by2
         lassign [dict get $g dy] dy1 dy2
         set cx [dict get $g cx]
 
         # gates: one bar over every finger's gate contact
-        rect metal1 [expr {$ox + $bx1}] [expr {$y + $by1}] [expr {$ox + $bx2}] [expr {$y + $by2}]
+        vrect [expr {$ox + $bx1}] [expr {$ox + $bx2}] [celly $y $flip $by1] [celly $y $flip $by2]
 
-        # gate on the west contact
+        # gate on the west contact (tie 1) or the east one (tie 2)
         if {$tie} {
-            set wx [expr {$ox + [lindex $cx 0]}]
-            rect metal1 [expr {$wx - 0.115}] [expr {$y + $dy2 - 0.2}] [expr {$wx + 0.115}] [expr {$y + $by2}]
-            rect metal1 [expr {$wx - 0.115}] [expr {$y + $by1}] [expr {$ox + $bx1 + 0.1}] [expr {$y + $by2}]
+            if {$tie == 1} {
+                set wx [expr {$ox + [lindex $cx 0]}]
+                set bx [expr {$ox + $bx1 + 0.1}]
+            } else {
+                set wx [expr {$ox + [lindex $cx end]}]
+                set bx [expr {$ox + $bx2 - 0.1}]
+            }
+            vrect [expr {$wx - 0.115}] [expr {$wx + 0.115}] \
+                  [celly $y $flip [expr {$dy2 - 0.2}]] [celly $y $flip $by2]
+            vrect [expr {min($wx - 0.115, $bx)}] [expr {max($wx + 0.115, $bx)}] \
+                  [celly $y $flip $by1] [celly $y $flip $by2]
         }
 
-        # gate stub up to its line
+        # gate stub out to its line
         if {$gnet ne ""} {
             set ty $TY($name,$gnet)
-            rect metal1 [expr {$ox - 0.115}] [expr {$y + $by1}] [expr {$ox + 0.115}] $ty
+            check_side $name $gnet $y $ty [expr {!$flip}]
+            vrect [expr {$ox - 0.115}] [expr {$ox + 0.115}] [celly $y $flip $by1] $ty
             track_via $name $gnet $ox
         }
 
-        # diffusion stubs down to their tracks
+        # diffusion stubs out to their tracks
         foreach c $cx net $nets {
             if {$net eq ""} continue
             set sx [expr {$ox + $c}]
             set ty $TY($name,$net)
-            rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$y + $dy1 + 0.2}]
+            check_side $name $net $y $ty $flip
+            vrect [expr {$sx - 0.115}] [expr {$sx + 0.115}] $ty [celly $y $flip [expr {$dy1 + 0.2}]]
             track_via $name $net $sx
         }
         set x [expr {$x + $w + $GAP}]
@@ -330,40 +473,42 @@ proc draw_row {row y} {
     return [list $xmin [expr {$x - $GAP}]]
 }
 
-# height of a row above and below its device origins
-proc row_extent {row} {
-    global G CLEAR TRACK
-    set g $G([lindex [lindex [dict get $row items] 0] 1])
-    set up [expr {[lindex [dict get $g bar] 3] + $CLEAR + [llength [dict get $row above]] * $TRACK}]
-    set dn [expr {-[dict get $g bot] + $CLEAR + [llength [dict get $row below]] * $TRACK}]
-    return [list $up $dn]
+# rows stacked down from ytop; returns x extent, bottom and tap strip heights
+proc draw_block {rows ytop} {
+    global ROW_GAP
+    set y $ytop
+    set xs {0 0}
+    set taps {}
+    foreach row $rows {
+        lassign [row_extent $row] up dn
+        set yd [expr {$y - $up}]
+        set ex [draw_row $row $yd]
+        set xs [list [expr {min([lindex $xs 0], [lindex $ex 0])}] \
+                     [expr {max([lindex $xs 1], [lindex $ex 1])}]]
+        set y [expr {$yd - $dn - $ROW_GAP}]
+        lappend taps [expr {$y + $ROW_GAP / 2.0}]
+    }
+    return [list $xs [expr {$y + $ROW_GAP}] [lrange $taps 0 end-1]]
 }
 
-# ---- Pair block ------------------------------------------------------------
+# ---- Pair and splitter -----------------------------------------------------
+# one n-well on TAIL, the pair row on top
 
-lassign [row_extent $pairrow] up dn
-set ypair [expr {-$up}]
-set pairx [draw_row $pairrow $ypair]
-set pair_top 0.0
-set pair_bot [expr {$ypair - $dn}]
+set nwrows [concat [list $pairrow] $splitrows]
+set nw_top 0.0
+lassign [draw_block $nwrows $nw_top] nwx nw_bot ntaps
+set pairx [list [expr {1e9}] [expr {-1e9}]]
+foreach key [array names TX pair,IN*] {
+    foreach x $TX($key) {
+        set pairx [list [expr {min([lindex $pairx 0], $x)}] [expr {max([lindex $pairx 1], $x)}]]
+    }
+}
 
 # ---- Divider block ---------------------------------------------------------
 
-set y [expr {$pair_bot - 2 * $MARGIN - $BLOCK_GAP}]
-set div_top $y
-set divx {0 0}
-set taps {}
-foreach row $divrows {
-    lassign [row_extent $row] up dn
-    set yd [expr {$y - $up}]
-    set ex [draw_row $row $yd]
-    set divx [list [expr {min([lindex $divx 0], [lindex $ex 0])}] \
-                   [expr {max([lindex $divx 1], [lindex $ex 1])}]]
-    set y [expr {$yd - $dn - $ROW_GAP}]
-    lappend taps [expr {$y + $ROW_GAP / 2.0}]
-}
-set div_bot [expr {$y + $ROW_GAP}]
-set taps [lrange $taps 0 end-1]
+set div_top [expr {$nw_bot - 2 * $MARGIN - $BLOCK_GAP}]
+lassign [draw_block $divrows $div_top] divx div_bot ptaps
+foreach row $divrows { set DIVROW([dict get $row name]) 1 }
 
 # ---- Tap rings -------------------------------------------------------------
 # The kit's guard-ring procedure sets FIXED_BBOX on its cell, so each ring
@@ -377,15 +522,31 @@ proc ring {name gw gh diff cont sub x y} {
         full_metal 1 viagl 100 viagr 100 viagt 0 viagb 0]]
     sky130::guard_ring $gw $gh $p
     load lpf_core
-    place $name $x $y
+    place $name $x $y 0
 }
 
-# n-well ring on TAIL around the pair; its n-well covers the pair
-set phw [expr {max(-[lindex $pairx 0], [lindex $pairx 1]) + $MARGIN}]
+# Tap strips run between the rows from ring to ring, because a ring alone
+# leaves the middle of the rows over 15 um from a tap (LU.2). Metal2 over
+# each strip, tied to the ring, shields the rows on either side.
+proc tap_strip {diff cont half ty} {
+    set x1 [expr {-$half}]
+    set x2 $half
+    rect $diff  $x1 [expr {$ty - 0.085}] $x2 [expr {$ty + 0.085}]
+    rect locali $x1 [expr {$ty - 0.085}] $x2 [expr {$ty + 0.085}]
+    rect $cont [expr {$x1 + 0.6}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
+    rect metal2 [expr {$x1 - 0.18}] [expr {$ty - 0.18}] [expr {$x2 + 0.18}] [expr {$ty + 0.18}]
+    via1 $x1 $ty
+    via1 $x2 $ty
+}
+
+# n-well ring on TAIL around the pair and splitter; its n-well covers them
+set nw_half [expr {max(-[lindex $nwx 0], [lindex $nwx 1])}]
+set phw [expr {$nw_half + $MARGIN}]
 set nring_x [expr {2 * $phw}]
-set nring_h [expr {$pair_top - $pair_bot + 2 * $MARGIN}]
-set nring_y [expr {($pair_top + $pair_bot) / 2.0}]
+set nring_h [expr {$nw_top - $nw_bot + 2 * $MARGIN}]
+set nring_y [expr {($nw_top + $nw_bot) / 2.0}]
 ring lpf_core_ntap $nring_x $nring_h nsd nsc nwell 0 $nring_y
+foreach ty $ntaps { tap_strip nsd nsc $phw $ty }
 
 # substrate ring on VSS around the dividers
 set dhw [expr {max(-[lindex $divx 0], [lindex $divx 1]) + $MARGIN}]
@@ -393,64 +554,69 @@ set pring_x [expr {2 * $dhw}]
 set pring_h [expr {$div_top - $div_bot + 2 * $MARGIN}]
 set pring_y [expr {($div_top + $div_bot) / 2.0}]
 ring lpf_core_ptap $pring_x $pring_h psd psc pwell 0 $pring_y
-
-# Tap strips run between the divider rows from ring to ring, because the
-# ring alone leaves the middle of the rows over 15 um from a p-tap (LU.2).
-foreach ty $taps {
-    set x1 [expr {-$pring_x / 2.0}]
-    set x2 [expr {$pring_x / 2.0}]
-    rect psd    $x1 [expr {$ty - 0.085}] $x2 [expr {$ty + 0.085}]
-    rect locali $x1 [expr {$ty - 0.085}] $x2 [expr {$ty + 0.085}]
-    rect psc [expr {$x1 + 0.6}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
-}
+foreach ty $ptaps { tap_strip psd psc $dhw $ty }
 
 # ---- Tracks and spines -----------------------------------------------------
+# Long spines outside the rings, innermost first; PL and PR inside the n-well
+# ring, between the rows and the ring.
 
 set hw [expr {max($phw, $dhw)}]
-set LEFT  {DL GXL OL}
-set RIGHT {DR GXR VINT}
-foreach i {0 1 2} {
+set LEFT  {DL SL GXL VSS.w OL}
+set RIGHT {DR SR GXR VSS.e VINT}
+foreach i {0 1 2 3 4} {
     set SX([lindex $LEFT $i])  [expr {-$hw - 1.5 - $i * $SPINE}]
     set SX([lindex $RIGHT $i]) [expr {$hw + 1.5 + $i * $SPINE}]
 }
+set SX(PL) [expr {-$nw_half - 0.6}]
+set SX(PR) [expr {$nw_half + 0.6}]
+lappend LEFT PL
+lappend RIGHT PR
 
 array set SPAN {}
 foreach key [array names TY] {
-    lassign [split $key ,] row net
+    lassign [split $key ,] row track
+    set net [lindex [split $track .] 0]
     set ty $TY($key)
-    if {![info exists TX($key)]} {
-        if {$net ni {INN INP}} continue
-        set TX($key) {0.0}
-    }
-    set xs [lsort -real $TX($key)]
-    set x1 [lindex $xs 0]
-    set x2 [lindex $xs end]
     switch -- $net {
         VSS {
-            set x1 [expr {-$pring_x / 2.0}]
-            set x2 [expr {$pring_x / 2.0}]
-            via1 $x1 $ty
-            via1 $x2 $ty
+            set x1 $SX(VSS.w)
+            set x2 $SX(VSS.e)
+            via2 $x1 $ty
+            via2 $x2 $ty
+            lappend SPAN(VSS.w) $ty
+            lappend SPAN(VSS.e) $ty
+            if {[info exists DIVROW($row)]} {
+                via1 [expr {-$dhw}] $ty
+                via1 $dhw $ty
+            }
         }
         TAIL {
-            set x1 [expr {-$nring_x / 2.0}]
-            set x2 [expr {$nring_x / 2.0}]
+            set x1 [expr {-$phw}]
+            set x2 $phw
             via1 $x1 $ty
             via1 $x2 $ty
         }
         INN - INP {
-            set x1 [expr {-$nring_x / 2.0 + 1.0}]
-            set x2 [expr {$nring_x / 2.0 - 1.0}]
+            set x1 [expr {[lindex $pairx 0] - 1.0}]
+            set x2 [expr {[lindex $pairx 1] + 1.0}]
         }
         default {
-            if {[lsearch $LEFT $net] >= 0} { set x1 $SX($net) } else { set x2 $SX($net) }
+            if {![info exists TX($key)]} continue
+            set xs [lsort -real $TX($key)]
+            if {[lsearch $LEFT $net] >= 0} {
+                set x1 $SX($net)
+                set x2 [lindex $xs end]
+            } else {
+                set x1 [lindex $xs 0]
+                set x2 $SX($net)
+            }
             via2 $SX($net) $ty
             lappend SPAN($net) $ty
         }
     }
     set h [expr {$TRACK_W / 2.0}]
     rect metal2 [expr {$x1 - 0.18}] [expr {$ty - $h}] [expr {$x2 + 0.18}] [expr {$ty + $h}]
-    set TEND($row,$net) [list $x1 $x2 $ty]
+    set TEND($row,$track) [list $x1 $x2 $ty]
 }
 
 foreach net [concat $LEFT $RIGHT] {
@@ -472,10 +638,8 @@ proc pin {name n layer x1 y1 x2 y2} {
 }
 
 set h 0.13
-# VSS and TAIL on a rail track's via at the ring
-set k [lindex [lsort [array names TEND *,VSS]] 0]
-lassign $TEND($k) x1 x2 ty
-pin VSS  1 metal2 [expr {$x1 - $h}] [expr {$ty - $h}] [expr {$x1 + $h}] [expr {$ty + $h}]
+pin VSS  1 metal3 [expr {$SX(VSS.w) - $h}] [expr {$SY(VSS.w) - $h}] \
+                  [expr {$SX(VSS.w) + $h}] [expr {$SY(VSS.w) + $h}]
 lassign $TEND(pair,TAIL) x1 x2 ty
 pin TAIL 2 metal2 [expr {$x1 - $h}] [expr {$ty - $h}] [expr {$x1 + $h}] [expr {$ty + $h}]
 lassign $TEND(pair,INP) x1 x2 ty
@@ -483,8 +647,8 @@ pin INP  3 metal2 [expr {$x2 - $h}] [expr {$ty - $h}] [expr {$x2 + $h}] [expr {$
 lassign $TEND(pair,INN) x1 x2 ty
 pin INN  4 metal2 [expr {$x1 - $h}] [expr {$ty - $h}] [expr {$x1 + $h}] [expr {$ty + $h}]
 set n 5
-foreach net {DL DR GXL GXR OL VINT} {
-    if {![info exists SY($net)]} { incr n; continue }
+foreach net {DL DR SL SR GXL GXR OL VINT} {
+    if {![info exists SY($net)]} { error "no spine for port $net" }
     pin $net $n metal3 [expr {$SX($net) - $h}] [expr {$SY($net) - $h}] \
                         [expr {$SX($net) + $h}] [expr {$SY($net) + $h}]
     incr n

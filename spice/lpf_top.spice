@@ -9,9 +9,9 @@
 .subckt lpf_filter VDD VSS IN OUT OUT_BUF OUT_OTA IBIAS RANGE SLOW VINT
 
 * blocks
-xbias  VDD VSS IBIAS TAIL IB                      lpf_bias
-xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OL VINT  lpf_core
-xpmir  VDD OL VINT                                      lpf_pmir
+xbias  VDD VSS IBIAS TAIL IB VCN                        lpf_bias
+xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR  lpf_core
+xpmir  VDD VSS VCN OLC VCR VINT                         lpf_pmir
 xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR           lpf_rsw
 xcap   VINT VSS                                         lpf_cap
 xbuf   VDD VSS VINT OUT_BUF OUT IB                      lpf_buf
@@ -21,17 +21,20 @@ xbuf   VDD VSS VINT OUT_BUF OUT IB                      lpf_buf
 * netlist and their earlier estimates are gone. Each load below is the run
 * from a port of the drawn core to the next block. The bias sits above the
 * pair, the mirror and range switch at the core's left end beside DL, GXL
-* and OL, and the capacitor and buffer at its right end beside VINT, so DR
-* and GXR cross the core's 323 um length to the range switch.
+* and OL, and the capacitor and buffer at its right end beside VINT, so DR,
+* GXR and the core's VINT port (VCR) cross the core's length to the range
+* switch and the mirror's cascodes, and VINT crosses back.
 cw_tail  TAIL  VSS   5f
 cw_dl    DL    VSS   5f
 cw_gxl   GXL   VSS   5f
-cw_ol    OL    VSS   5f
+cw_olc   OLC   VSS   5f
 cw_dr    DR    VSS  35f
 cw_sl    SL    VSS   5f
 cw_sr    SR    VSS  35f
 cw_gxr   GXR   VSS  35f
-cw_vint  VINT  VSS  30f
+cw_vcr   VCR   VSS  35f
+cw_vint  VINT  VSS  35f
+cw_vcn   VCN   VSS  10f
 
 * estimated wire loads, between blocks and pins
 cw_ib    IB    VSS  10f

@@ -36,7 +36,7 @@ def post(script, folder=None, argument=None):
 
 
 def write_ac(folder, corners):
-    frequency = np.logspace(-2, 4, 6 * 20 + 1)
+    frequency = np.logspace(-3, 4, 7 * 20 + 1)
     for (band, level), fc in corners.items():
         gain = np.abs(1 / (1 + 1j * frequency / fc))
         write_table(folder / f"ac_{band}_{level}.dat", {"frequency": frequency, "g": gain})
@@ -46,35 +46,38 @@ def write_ac(folder, corners):
 # post_ac.py
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("low, high", [
-    ((9.0, 10.0, 11.0), (95.0, 99.0, 108.0)),
-    ((11.0, 10.0, 9.0), (108.0, 99.0, 95.0)),
+BANDS    = {"low": 10.0, "high": 100.0, "slow": 1.0}
+
+
+@pytest.mark.parametrize("low, high, slow", [
+    ((9.0, 10.0, 11.0), (95.0, 99.0, 108.0), (0.8, 1.0, 1.2)),
+    ((11.0, 10.0, 9.0), (108.0, 99.0, 95.0), (1.2, 1.0, 0.8)),
 ])
-def test_ac_figures_per_level(tmp_path, low, high):
+def test_ac_figures_per_level(tmp_path, low, high, slow):
     corners = {("low", level): fc for level, fc in zip(LEVELS, low)}
     corners.update({("high", level): fc for level, fc in zip(LEVELS, high)})
+    corners.update({("slow", level): fc for level, fc in zip(LEVELS, slow)})
     write_ac(tmp_path, corners)
 
     result, figures = post("post_ac.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures] == ["fc_low_hz", "fc_high_hz", "fc_ratio"] * 3
+    assert [name for name, _ in figures] == ["fc_low_hz", "fc_high_hz", "fc_ratio",
+                                             "fc_slow_hz", "fc_ratio_slow"] * 3
     expected = []
-    for fc_low, fc_high in zip(low, high):
-        expected += [fc_low, fc_high, fc_high / fc_low]
+    for fc_low, fc_high, fc_slow in zip(low, high, slow):
+        expected += [fc_low, fc_high, fc_high / fc_low, fc_slow, fc_low / fc_slow]
     np.testing.assert_allclose([value for _, value in figures], expected, rtol=1e-3)
 
 
 def test_ac_folder_argument(tmp_path):
-    write_ac(tmp_path, {(band, level): 10.0 if band == "low" else 100.0
-                        for band in ("low", "high") for level in LEVELS})
+    write_ac(tmp_path, {(band, level): fc for band, fc in BANDS.items() for level in LEVELS})
     result, figures = post("post_ac.py", argument=tmp_path)
     assert result.returncode == 0, result.stderr
     assert ("fc_ratio", pytest.approx(10.0, rel=1e-3)) in figures
 
 
 def test_ac_missing_file(tmp_path):
-    write_ac(tmp_path, {(band, level): 10.0 if band == "low" else 100.0
-                        for band in ("low", "high") for level in LEVELS
+    write_ac(tmp_path, {(band, level): fc for band, fc in BANDS.items() for level in LEVELS
                         if (band, level) != ("high", "055")})
     result, figures = post("post_ac.py", tmp_path)
     assert result.returncode != 0
@@ -83,8 +86,7 @@ def test_ac_missing_file(tmp_path):
 
 
 def test_ac_no_crossing(tmp_path):
-    write_ac(tmp_path, {(band, level): 10.0 if band == "low" else 100.0
-                        for band in ("low", "high") for level in LEVELS})
+    write_ac(tmp_path, {(band, level): fc for band, fc in BANDS.items() for level in LEVELS})
     frequency = np.logspace(-2, 4, 121)
     write_table(tmp_path / "ac_low_070.dat", {"frequency": frequency, "g": np.ones(121)})
     result, figures = post("post_ac.py", tmp_path)

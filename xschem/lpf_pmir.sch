@@ -5,11 +5,14 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-lpf_pmir.sch  1:1 PMOS mirror of series stacks
+lpf_pmir.sch  1:1 PMOS mirror with output cascodes
 ------------------------------------------------------------} -400 -460 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=OL}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=VINT}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=VCN}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=OLC}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=VCR}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=VINT}
 
 T {diode stack on OL, four 2/8 units in series
 long stack for DIBL and matching at 53 pA (low range, tt)} 0 -380 0 0 0.3 0.3 {}
@@ -25,3 +28,18 @@ C {lab_pin.sym} 320 -290 0 1 {name=l5 lab=VDD,or_[2:0]}
 C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=OL}
 C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=or_[2:0],VINT}
 C {lab_pin.sym} 320 -260 0 1 {name=l8 lab=VDD}
+
+T {cascodes, sixteen 0.5/4 units a side, gates on VCN
+OL follows VDD through the diode stack, so the core's drains sit
+on OLC and VCR instead, both near 0.2 V, where their capacitance
+carries no supply ripple and both sides see equal drain voltages} 0 -40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MCL[15:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 50 0 1 {name=l9 lab=OL}
+C {lab_pin.sym} -20 80 0 0 {name=l10 lab=VCN}
+C {lab_pin.sym} 20 110 0 1 {name=l11 lab=OLC}
+C {lab_pin.sym} 20 80 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MCR[15:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 50 0 1 {name=l13 lab=VINT}
+C {lab_pin.sym} 280 80 0 0 {name=l14 lab=VCN}
+C {lab_pin.sym} 320 110 0 1 {name=l15 lab=VCR}
+C {lab_pin.sym} 320 80 0 1 {name=l16 lab=VSS}
