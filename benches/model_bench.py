@@ -7,7 +7,10 @@ import math
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 # The project root is put on the path, because Python starts a script with
 # only the script's own folder there.
@@ -22,11 +25,20 @@ from lpf.noise import NoiseError, integrated_noise
 # Runs
 # ---------------------------------------------------------------------------
 
-BLOCK_DECKS   = ("benches/model/ota.sp", "benches/model/small.sp", "benches/model/noise.sp")
-FILTER_DECKS  = ("benches/ac.sp", "benches/noise.sp")
+BLOCK_DECKS   = ("benches/model/ota.sp", "benches/model/small.sp", "benches/model/noise.sp",
+                 "benches/model/glitch.sp")
+FILTER_DECKS  = ("benches/ac.sp", "benches/noise.sp", "benches/model/range.sp")
 
 LEVELS        = ("040", "055", "070")
-RANGES        = ("low", "high")
+RANGES        = ("low", "high", "slow")
+CHANGES       = (("high", "low", "070"), ("low", "high", "040"), ("slow", "low", "070"),
+                 ("low", "slow", "070"))
+FUNC_CHANGES  = CHANGES[:2]
+
+# SLOW low for 200 ms at 0.70 V, read over 500 ms after it returns, as in the
+# func_slow bench
+SLOW_VISIT    = (0.70, 0.1, 0.2, 0.5)
+VISIT_POINTS  = 20001
 NOISE_BAND    = (0.1, 1000.0)
 THD_POINT     = (0.3, 20.0)
 SPAN          = (0.40, 0.70)
@@ -70,6 +82,7 @@ def prepare(deck, folder, header, netlist):
 
 
 def simulate(deck, folder, init=None):
+    start = time.monotonic()
     log = deck.with_suffix(".log")
     environment = dict(os.environ)
     if init is not None:
@@ -83,6 +96,7 @@ def simulate(deck, folder, init=None):
     for marker in ("Error:", "ERROR", "simulation(s) aborted", "Timestep too small"):
         if marker in text:
             raise post.PostError(f"{deck.name}: '{marker}' in {log}")
+    print(f"{deck.name}: {time.monotonic() - start:.1f} s", file=sys.stderr)
 
 
 def run_decks(folder):
@@ -123,21 +137,51 @@ def transistor_noise(folder):
         raise post.PostError(f"{path}: {error}") from None
 
 
+def transistor_glitches(folder):
+    glitches = {}
+    for source, target, level in FUNC_CHANGES:
+        path = folder / f"range_{source}_{target}_{level}.dat"
+        data = wrdata.read(path, ("time", "vout", "vrange"))
+        try:
+            edge = model.pin_edge(data["time"], data["vrange"])
+            glitches[source, target] = model.glitch(data["time"], data["vout"], edge)
+        except model.ModelError as error:
+            raise post.PostError(f"{path}: {error}") from None
+    return glitches
+
+
 # ---------------------------------------------------------------------------
 # Model against transistors
 # ---------------------------------------------------------------------------
 
+def slow_visit_glitch(filter_model):
+    """Largest move of V_INT in V after a visit to the low range from the 1 Hz range at rest."""
+    level, leave, stay, window = SLOW_VISIT
+    back = leave + stay
+    t_stop = back + window
+    change = filter_model.changes["low", "slow"]
+    grid = np.unique(np.concatenate((np.linspace(0.0, t_stop, VISIT_POINTS),
+                                     back + change.time[change.time <= window])))
+    _, v_int = model.simulate(filter_model, [(0.0, "slow"), (leave, "low"), (back, "slow")],
+                              lambda t: level, t_stop, t_eval=grid)
+    rest = model.steady_state(filter_model.ranges["slow"], level)
+    return float(np.max(np.abs(v_int[grid >= back] - rest)))
+
+
 def measure(folder):
     run_decks(folder)
-    filter_model = model.read_blocks(folder, RANGES, LEVELS)
+    filter_model = model.read_blocks(folder, RANGES, LEVELS, CHANGES)
     corners = transistor_corners(folder)
     figures = []
 
     # corner of each range and level
     for band in RANGES:
+        errors = []
         for level in LEVELS:
             modelled = model.corner_hz(filter_model.ranges[band], int(level) / 100)
-            figures.append(("fc_err_pct", 100 * abs(modelled / corners[band, level] - 1)))
+            errors.append(100 * abs(modelled / corners[band, level] - 1))
+        figures += [("fc_err_pct", error) for error in errors]
+        figures.append((f"fc_err_{band}_pct", max(errors)))
 
     # parameters at mid-span
     for band in RANGES:
@@ -157,6 +201,26 @@ def measure(folder):
                 ("model_noise_ota_uvrms", ota_part * 1e6),
                 ("model_noise_buf_uvrms", buffer_part * 1e6),
                 ("model_noise_err_pct", 100 * abs(total / transistor_noise(folder) - 1))]
+
+    # range-change glitch against the whole filter's
+    transistors = transistor_glitches(folder)
+    modelled, errors = [], []
+    for source, target, _ in FUNC_CHANGES:
+        change = filter_model.changes[source, target]
+        modelled.append(model.range_change_glitch(filter_model, source, target)[0])
+        errors.append(100 * abs(modelled[-1] / transistors[source, target] - 1))
+        name = f"{source}_{target}"
+        figures += [(f"glitch_charge_{name}_fcoulomb", change.total * 1e15),
+                    (f"model_glitch_{name}_mv", modelled[-1] * 1e3),
+                    (f"transistor_glitch_{name}_mv", transistors[source, target] * 1e3),
+                    (f"model_glitch_err_{name}_pct", errors[-1])]
+    figures += [("model_glitch_mv", max(modelled) * 1e3),
+                ("transistor_glitch_mv", max(transistors.values()) * 1e3),
+                ("model_glitch_err_pct", max(errors))]
+    for source, target, _ in CHANGES[len(FUNC_CHANGES):]:
+        change = filter_model.changes[source, target]
+        figures.append((f"glitch_charge_{source}_{target}_fcoulomb", change.total * 1e15))
+    figures.append(("model_glitch_slow_mv", slow_visit_glitch(filter_model) * 1e3))
 
     # large signal
     figures.append(("model_thd_pct", model.thd_percent(filter_model, "high", *THD_POINT)))

@@ -50,14 +50,14 @@ def finish(figure, axes, name):
 def frequency_response(spec, filter_model):
     typical = spec / "ac" / "tt_temp_27"
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    for band, label in (("low", "RANGE = 0"), ("high", "RANGE = 1")):
+    for band, label in (("slow", "SLOW = 1"), ("low", "RANGE = 0"), ("high", "RANGE = 1")):
         data = wrdata.read(typical / f"ac_{band}_055.dat")
         line, = axes.semilogx(data["frequency"], 20 * np.log10(data["g"]), label=label)
         response = np.abs(model.response(filter_model.ranges[band], 0.55, data["frequency"]))
         axes.semilogx(data["frequency"], 20 * np.log10(response), color=line.get_color(),
                       linestyle="--", linewidth=0.8)
     axes.axhline(-3, color="grey", linewidth=0.6, linestyle=":")
-    axes.set_xlim(0.1, 10e3)
+    axes.set_xlim(0.01, 10e3)
     axes.set_ylim(-50, 3)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("OUT / IN (dB)")
@@ -148,10 +148,17 @@ def range_change(spec, filter_model):
     figure.suptitle(f"func bench, {TITLE}", fontsize=8)
     finish(figure, panels, "range_change.png")
 
+    records = []
+    for (source, target), change in filter_model.changes.items():
+        excursion = model.range_change_glitch(filter_model, source, target)[0]
+        records.append((f"range change {source} to {target} at {change.level:.2f} V "
+                        "(charge fC, glitch mV)", [change.total * 1e15, excursion * 1e3]))
+    return records
+
 
 def settling(filter_model):
     records = []
-    for band in ("low", "high"):
+    for band in ("slow", "low", "high"):
         times = [model.settling_time(filter_model, band, *SPAN),
                  model.settling_time(filter_model, band, *reversed(SPAN))]
         records.append((f"settling {band} to 1 mV, 0.40 to 0.70 and back (ms)",
@@ -164,7 +171,7 @@ def main(spec):
     frequency_response(spec, filter_model)
     records = noise_density(spec, filter_model)
     records += distortion(filter_model)
-    range_change(spec, filter_model)
+    records += range_change(spec, filter_model)
     records += settling(filter_model)
     for name, values in records:
         print(f"{name}: " + ", ".join(f"{value:.4g}" for value in values))

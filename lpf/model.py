@@ -18,7 +18,7 @@ MID_LEVEL                 = 0.55
 GM_WINDOW                 = 10e-3
 MIN_CURVE_POINTS          = 5
 MIN_WINDOW_POINTS         = 3
-NOMINAL_CORNER_HZ         = {"low": 10.0, "high": 100.0}
+NOMINAL_CORNER_HZ         = {"low": 10.0, "high": 100.0, "slow": 1.0}
 LEAD_LIMIT                = 1e-6
 EXPONENT_RANGE            = (0.5, 1.5)
 FALL_LIMIT                = 0.01
@@ -36,6 +36,13 @@ RECORD_POINTS_PER_PERIOD  = 256
 SETTLING_POINTS           = 20001
 SETTLING_TRIES            = 8
 SETTLED_MARGIN            = 0.5
+MIN_RECORD_POINTS         = 20
+SETTLED_SHARE             = 0.1
+TAIL_LIMIT                = 0.05
+TAIL_FLOOR                = 1e-17
+GLITCH_BEFORE             = 2e-3
+GLITCH_WINDOW             = 20e-3
+GLITCH_POINTS             = 4001
 
 
 class ModelError(ValueError):
@@ -200,6 +207,83 @@ def fit_noise(frequency, density):
     return NoiseFit(float(white), float(flicker), exponent)
 
 
+@dataclass(frozen=True, eq=False)
+class RangeChange:
+    source: str
+    target: str
+    level: float
+    time: np.ndarray
+    charge: np.ndarray
+
+    def __call__(self, time):
+        """Charge in C on VINT at time (s) after the edge, the total after the record."""
+        return np.interp(time, self.time, self.charge, left=0.0, right=self.charge[-1])
+
+    @property
+    def total(self):
+        return float(self.charge[-1])
+
+
+def _window_mean(time, value):
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
+def pin_edge(time, pin):
+    """Time in s of a pin's first crossing of its midpoint, for a record with one edge."""
+    time, pin = _vectors("time", time, "pin", pin, 2)
+    low, high = float(np.min(pin)), float(np.max(pin))
+    if not high - low > 0 or abs(pin[-1] - pin[0]) < 0.5 * (high - low):
+        raise ModelError(f"range pin from {pin[0]:.3g} V to {pin[-1]:.3g} V has no edge")
+    middle = 0.5 * (low + high)
+    above = pin > middle
+    index = int(np.flatnonzero(above[1:] != above[:-1])[0])
+    return float(time[index] + (middle - pin[index]) / (pin[index + 1] - pin[index])
+                 * (time[index + 1] - time[index]))
+
+
+def range_change(source, target, level, time, current, pin):
+    """Charge into VINT held at level (V) across a change of range from source to target.
+
+    time (s), current (A into VINT) and pin (V on the range pin) are one
+    record. The edge is the pin's first crossing of its midpoint, and the
+    current's mean over the last tenth of the record after it is taken as
+    settled. The rest, integrated from the edge, is the change's charge.
+    """
+    level = _finite("level", level)
+    time, current = _vectors("time", time, "current", current, MIN_RECORD_POINTS)
+    _, pin = _vectors("time", time, "pin", pin, MIN_RECORD_POINTS)
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("time must rise strictly")
+
+    edge = pin_edge(time, pin)
+
+    # The share before the last is compared with the last, because a current
+    # still drifting at the end of the record leaves charge that it misses.
+    share = SETTLED_SHARE * (time[-1] - edge)
+    last = time >= time[-1] - share
+    before_last = (time >= time[-1] - 2 * share) & ~last
+    if np.count_nonzero(last) < 2 or np.count_nonzero(before_last) < 2:
+        raise ModelError(f"record ends {time[-1] - edge:.3g} s after the edge, too few points "
+                         "to find the settled current")
+    settled = _window_mean(time[last], current[last])
+    earlier = _window_mean(time[before_last], current[before_last])
+
+    after = time >= edge
+    offsets = np.concatenate(([0.0], time[after] - edge))
+    excess = np.concatenate(([np.interp(edge, time, current)], current[after])) - settled
+    if offsets[1] == 0:
+        offsets, excess = offsets[1:], excess[1:]
+    pieces = 0.5 * (excess[1:] + excess[:-1]) * np.diff(offsets)
+    charge = np.concatenate(([0.0], np.cumsum(pieces)))
+
+    missed = abs(earlier - settled) * (time[-1] - edge)
+    if missed > max(TAIL_LIMIT * np.max(np.abs(charge)), TAIL_FLOOR):
+        raise ModelError(f"current still drifts by {earlier - settled:.3g} A at the end of the "
+                         f"record, about {missed:.3g} C against a charge of "
+                         f"{np.max(np.abs(charge)):.3g} C")
+    return RangeChange(source, target, level, offsets, charge)
+
+
 # ---------------------------------------------------------------------------
 # Filter model
 # ---------------------------------------------------------------------------
@@ -248,6 +332,7 @@ class RangeModel:
 class FilterModel:
     ranges: dict
     buffer_noise: NoiseFit
+    changes: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if not self.ranges:
@@ -257,6 +342,12 @@ class FilterModel:
                 raise ModelError(f"range {name} must be a RangeModel of that name")
         if not isinstance(self.buffer_noise, NoiseFit):
             raise ModelError("buffer noise must be a NoiseFit")
+        for key, change in self.changes.items():
+            if not isinstance(change, RangeChange) or key != (change.source, change.target):
+                raise ModelError(f"change {key} must be a RangeChange of that pair")
+            for name in key:
+                if name not in self.ranges:
+                    raise ModelError(f"change {key} names no range {name!r}")
 
 
 def _range(filter_model, name):
@@ -416,14 +507,24 @@ def noise_rms(filter_model, range_name, f_lo, f_hi, level=MID_LEVEL):
 # Time domain
 # ---------------------------------------------------------------------------
 
-def _segment(range_model, v_in, t_start, t_stop, v_start, current_start):
-    """One solve_ivp run in one range. Returns the solution and the end's OTA current."""
+def _no_shift(time):
+    return 0.0 * np.asarray(time, dtype=float)
+
+
+def _segment(range_model, v_in, t_start, t_stop, v_start, current_start, shift=_no_shift):
+    """One solve_ivp run in one range. Returns the solution and the end's OTA current.
+
+    The solved state is V_INT less shift(t), the charge of a range change
+    over C_INT, so the change's fast current never has to be resolved by
+    the solver's steps.
+    """
     capacitance = range_model.c_int
     lag = range_model.lag
 
     if lag > 0:
         def derivative(time, state):
-            v_int, current = state
+            v_int = state[0] + float(shift(time))
+            current = state[1]
             target = ota_current(range_model, float(v_in(time)) - v_int, v_int)
             return [(current + _passive_current(range_model, v_int)) / capacitance,
                     (target - current) / lag]
@@ -431,7 +532,8 @@ def _segment(range_model, v_in, t_start, t_stop, v_start, current_start):
         atol = [ATOL, ATOL * float(np.max(range_model.transconductances))]
     else:
         def derivative(time, state):
-            return [loop_current(range_model, float(v_in(time)), state[0]) / capacitance]
+            v_int = state[0] + float(shift(time))
+            return [loop_current(range_model, float(v_in(time)), v_int) / capacitance]
         start = [v_start]
         atol = [ATOL]
 
@@ -443,7 +545,7 @@ def _segment(range_model, v_in, t_start, t_stop, v_start, current_start):
     if not np.all(np.isfinite(solution.y)):
         raise ModelError(f"range {range_model.name}: non-finite V_INT, check v_in")
 
-    v_end = float(solution.y[0, -1])
+    v_end = float(solution.y[0, -1] + shift(t_stop))
     if lag > 0:
         current_end = float(solution.y[1, -1])
     else:
@@ -455,9 +557,11 @@ def simulate(filter_model, schedule, v_in, t_stop, t_start=0.0, v_start=None, t_
     """V_INT (V) of the loop from t_start to t_stop (s) for an input v_in(t) in V.
 
     schedule lists (t_switch, range_name) in rising time, and the last entry
-    at or before a time gives the range then. The run starts at rest from
-    v_start, else from the steady state of the first range at v_in(t_start).
-    Returns (time, v_int) on t_eval if given, else at the solver's steps.
+    at or before a time gives the range then. A switch between two ranges
+    whose change the model holds adds that change's charge to VINT, up to
+    the next switch. The run starts at rest from v_start, else from the
+    steady state of the first range at v_in(t_start). Returns (time, v_int)
+    on t_eval if given, else at the solver's steps.
     """
     t_start = _finite("t_start", t_start)
     t_stop = _finite("t_stop", t_stop)
@@ -501,22 +605,71 @@ def simulate(filter_model, schedule, v_in, t_stop, t_start=0.0, v_start=None, t_
     # The OTA current is carried across a switch, so a range with a lag takes
     # over the current of the range before and relaxes from there.
     time_parts, value_parts = [], []
+    previous = None
     for index, ((begin, name), end) in enumerate(zip(segments, bounds)):
         range_model = _range(filter_model, name)
-        solution, current = _segment(range_model, v_in, begin, end, v_int, current)
-        v_int = float(solution.y[0, -1])
+        change = filter_model.changes.get((previous, name)) if index else None
+        if change is None:
+            shift = _no_shift
+        else:
+            def shift(time, change=change, begin=begin, capacitance=range_model.c_int):
+                return change(np.asarray(time, dtype=float) - begin) / capacitance
+        solution, current = _segment(range_model, v_in, begin, end, v_int, current, shift)
+        v_int = float(solution.y[0, -1] + shift(end))
+        previous = name
 
         if t_eval is None:
             skip = 1 if index else 0
             time_parts.append(solution.t[skip:])
-            value_parts.append(solution.y[0, skip:])
+            value_parts.append(solution.y[0, skip:] + shift(solution.t[skip:]))
         else:
             last = index == len(segments) - 1
             inside = (t_eval >= begin) & ((t_eval <= end) if last else (t_eval < end))
             time_parts.append(t_eval[inside])
-            value_parts.append(solution.sol(t_eval[inside])[0])
+            value_parts.append(solution.sol(t_eval[inside])[0] + shift(t_eval[inside]))
 
     return np.concatenate(time_parts), np.concatenate(value_parts)
+
+
+def _excursion(time, value, edge, before, window):
+    """Larger of the rise and the fall in window (s) after edge, against the mean before."""
+    ahead = (time >= edge - before) & (time <= edge)
+    after = (time >= edge) & (time <= edge + window)
+    if time[-1] < edge + window or np.count_nonzero(ahead) < 2 or np.count_nonzero(after) < 2:
+        raise ModelError(f"record {time[0]:g}..{time[-1]:g} s does not hold {before:g} s before "
+                         f"and {window:g} s after the edge at {edge:g} s")
+    reference = _window_mean(time[ahead], value[ahead])
+    return max(float(np.max(value[after])) - reference, reference - float(np.min(value[after])))
+
+
+def glitch(time, value, edge, before=GLITCH_BEFORE, window=GLITCH_WINDOW):
+    """Range-change glitch of a record in V, as the func bench reads it."""
+    time, value = _vectors("time", time, "value", value, 4)
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("time must rise strictly")
+    return _excursion(time, value, _finite("edge", edge), before, window)
+
+
+def range_change_glitch(filter_model, source, target, level=None, before=GLITCH_BEFORE,
+                        window=GLITCH_WINDOW):
+    """(glitch in V, time, v_int) of the loop at rest at level, changed from source to target.
+
+    The level defaults to that of the change's block run.
+    """
+    try:
+        change = filter_model.changes[source, target]
+    except KeyError:
+        raise ModelError(f"no range change from {source!r} to {target!r}") from None
+    level = change.level if level is None else _finite("level", level)
+
+    # The grid holds the change's own record points, so its fastest part is
+    # sampled as finely as the block run sampled it.
+    t_stop = before + window
+    grid = np.linspace(0.0, t_stop, GLITCH_POINTS)
+    grid = np.unique(np.concatenate((grid, before + change.time[change.time <= window])))
+    time, v_int = simulate(filter_model, [(0.0, source), (before, target)], lambda t: level,
+                           t_stop, t_eval=grid)
+    return _excursion(time, v_int, before, before, window), time, v_int
 
 
 def thd_percent(filter_model, range_name, amplitude_pp, frequency, level=MID_LEVEL):
@@ -644,14 +797,25 @@ def _lag(path, table, corner):
     return lag
 
 
-def read_blocks(folder, ranges=("low", "high"), levels=("040", "055", "070")):
-    """FilterModel from the block data files in folder."""
+def _level(level):
+    if not (isinstance(level, str) and level.isdigit()):
+        raise ModelError(f"level {level!r} must be digits in hundredths of a volt")
+    return int(level) / 100
+
+
+def read_blocks(folder, ranges=("low", "high", "slow"), levels=("040", "055", "070"),
+                changes=(("high", "low", "070"), ("low", "high", "040"), ("slow", "low", "070"),
+                         ("low", "slow", "070"))):
+    """FilterModel from the block data files in folder.
+
+    changes lists (source, target, level) of each range change whose glitch
+    the model carries, as the glitch block run made them.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise ModelError(f"{folder}: no such block data folder")
     for level in levels:
-        if not (isinstance(level, str) and level.isdigit()):
-            raise ModelError(f"level {level!r} must be digits in hundredths of a volt")
+        _level(level)
 
     models = {}
     for name in ranges:
@@ -665,7 +829,7 @@ def read_blocks(folder, ranges=("low", "high"), levels=("040", "055", "070")):
         for level in levels:
             path = folder / f"ota_{name}_{level}.dat"
             table = _table(path, ("vid", "iout"))
-            curve = _checked(path, ota_curve, int(level) / 100, table["vid"], table["iout"])
+            curve = _checked(path, ota_curve, _level(level), table["vid"], table["iout"])
             _checked(path, transconductance, curve)
             curves.append(curve)
 
@@ -696,4 +860,19 @@ def read_blocks(folder, ranges=("low", "high"), levels=("040", "055", "070")):
     path = folder / "noise_buf.dat"
     table = _table(path, ("frequency", "inoise"))
     buffer_noise = _checked(path, fit_noise, table["frequency"], table["inoise"])
-    return FilterModel(models, buffer_noise)
+
+    # range changes
+    found = {}
+    for entry in changes:
+        if len(entry) != 3:
+            raise ModelError(f"change {entry!r} must be (source, target, level)")
+        source, target, level = entry
+        for name in (source, target):
+            if name not in models:
+                raise ModelError(f"change {source} to {target} names no range {name!r} "
+                                 f"(ranges are {', '.join(models)})")
+        path = folder / f"glitch_{source}_{target}_{level}.dat"
+        table = _table(path, ("time", "iout", "vrange"))
+        found[source, target] = _checked(path, range_change, source, target, _level(level),
+                                         table["time"], table["iout"], table["vrange"])
+    return FilterModel(models, buffer_noise, found)

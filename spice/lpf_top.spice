@@ -11,7 +11,7 @@
 * blocks
 xbias  VDD VSS IBIAS TAIL IB VCN                        lpf_bias
 xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR  lpf_core
-xpmir  VDD VSS VCN OLC VCR VINT                         lpf_pmir
+xpmir  VDD VSS VCN OLC VCR VINT GXR                     lpf_pmir
 xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR           lpf_rsw
 xcap   VINT VSS                                         lpf_cap
 xbuf   VDD VSS VINT OUT_BUF OUT IB                      lpf_buf

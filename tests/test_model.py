@@ -9,11 +9,12 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from lpf.model import (FilterModel, ModelError, NoiseFit, RangeModel, corner_hz,
-                       current_limits, dc_gain, fit_noise, gm, loop_current, noise_rms,
+from lpf.model import (FilterModel, ModelError, NoiseFit, RangeChange, RangeModel, corner_hz,
+                       current_limits, dc_gain, fit_noise, glitch, gm, loop_current, noise_rms,
                        offset, ota_curve, ota_current, output_conductance, output_noise,
-                       read_blocks, settling_time, simulate, steady_state, thd_percent,
-                       thd_sweep, transconductance)
+                       pin_edge, range_change, range_change_glitch, read_blocks,
+                       settling_time, simulate, steady_state, thd_percent, thd_sweep,
+                       transconductance)
 from tests.tables import write_table
 
 CASES     = Path(__file__).resolve().parent / "cases" / "model"
@@ -42,8 +43,25 @@ def complete_folder(tmp_path):
     return folder
 
 
-def read_low(folder):
-    return read_blocks(folder, ranges=("low",), levels=("055",))
+def read_low(folder, changes=()):
+    return read_blocks(folder, ranges=("low",), levels=("055",), changes=changes)
+
+
+def read_both(folder):
+    return read_blocks(folder, ranges=("low", "high"), levels=("055",),
+                       changes=(("high", "low", "055"), ("low", "high", "055")))
+
+
+def pulse_change(amplitude, decay, source="high", target="low", level=LEVEL, edge=2e-3,
+                 stop=40e-3):
+    """RangeChange of a current amplitude * exp(-t / decay) after a pin edge at edge."""
+    time = np.unique(np.concatenate((np.linspace(0.0, stop, 4001),
+                                     edge + np.geomspace(1e-9, stop - edge, 4000))))
+    time = time[time <= stop]
+    after = np.clip(time - edge, 0.0, None)
+    current = 3e-12 + np.where(time >= edge, amplitude * np.exp(-after / decay), 0.0)
+    pin = np.where(time < edge, 1.8, np.where(time == edge, 0.9, 0.0))
+    return range_change(source, target, level, time, current, pin)
 
 
 # ---------------------------------------------------------------------------
@@ -384,3 +402,129 @@ def test_capacitor_sweep_misses_the_corner(tmp_path):
 def test_missing_folder(tmp_path):
     with pytest.raises(ModelError, match="no such block data folder"):
         read_low(tmp_path / "nothere")
+
+
+# ---------------------------------------------------------------------------
+# Range change
+# ---------------------------------------------------------------------------
+
+def test_pin_edge_at_the_midpoint():
+    time = np.array([0.0, 1e-3, 1.001e-3, 2e-3])
+    assert pin_edge(time, [0.0, 0.0, 1.8, 1.8]) == pytest.approx(1.0005e-3, rel=1e-12)
+    assert pin_edge(time, [1.8, 1.8, 0.0, 0.0]) == pytest.approx(1.0005e-3, rel=1e-12)
+    with pytest.raises(ModelError, match="has no edge"):
+        pin_edge(time, [1.8, 1.8, 1.8, 1.8])
+    with pytest.raises(ModelError, match="has no edge"):
+        pin_edge(time, [0.0, 1.8, 1.8, 0.0])
+
+
+def test_change_charge_of_an_exponential():
+    amplitude, decay, edge = 4e-10, 1e-4, 2e-3
+    change = pulse_change(amplitude, decay, edge=edge)
+    assert change.total == pytest.approx(amplitude * decay, rel=1e-4)
+    for time in (0.5 * decay, decay, 3 * decay):
+        assert change(time) == pytest.approx(amplitude * decay * (1 - np.exp(-time / decay)),
+                                             rel=1e-4)
+    assert change(-1e-3) == 0.0
+    assert change(1.0) == change.total
+
+
+def test_change_subtracts_the_settled_current():
+    # the range pin of a change and a current that steps from 5 pA to 1 pA
+    time = np.linspace(0.0, 22e-3, 2201)
+    pin = np.where(time < 2e-3, 0.0, np.where(time == 2e-3, 0.9, 1.8))
+    current = np.where(time < 2e-3, 5e-12, 1e-12)
+    change = range_change("low", "high", 0.40, time, current, pin)
+    assert change.total == pytest.approx(0.0, abs=1e-22)
+    assert change.level == 0.40
+
+
+def test_change_that_still_drifts():
+    time = np.linspace(0.0, 22e-3, 2201)
+    pin = np.where(time < 2e-3, 1.8, 0.0)
+    current = 1e-12 + np.where(time >= 2e-3, 4e-10 * np.exp(-(time - 2e-3) / 8e-3), 0.0)
+    with pytest.raises(ModelError, match="still drifts"):
+        range_change("high", "low", LEVEL, time, current, pin)
+
+
+def test_glitch_of_a_linear_loop():
+    # C dV/dt = -Gm V + A exp(-t / decay) from rest, peak at ln(tau / decay) / (1/decay - 1/tau)
+    amplitude, decay = 4e-10, 1e-3
+    change = pulse_change(amplitude, decay)
+    filter_model = FilterModel({"low": linear_range(), "high": linear_range(name="high")},
+                               SILENT, {("high", "low"): change})
+    rate = 1 / decay - 1 / TAU
+    peak = np.log(TAU / decay) / rate
+    expected = amplitude / C_INT / rate * (np.exp(-peak / TAU) - np.exp(-peak / decay))
+    measured, time, v_int = range_change_glitch(filter_model, "high", "low")
+    assert measured == pytest.approx(expected, rel=1e-4)
+    assert time[0] == 0.0 and time[-1] == pytest.approx(22e-3, rel=1e-12)
+
+    # the reverse change has no record, so it leaves VINT where it was
+    reverse = FilterModel(filter_model.ranges, SILENT, {})
+    _, v_int = simulate(reverse, [(0.0, "high"), (2e-3, "low")], lambda t: LEVEL, 22e-3)
+    np.testing.assert_allclose(v_int, LEVEL, rtol=0, atol=1e-12)
+    with pytest.raises(ModelError, match="no range change from 'low' to 'high'"):
+        range_change_glitch(filter_model, "low", "high")
+
+
+def test_glitch_of_a_record():
+    time = np.linspace(0.0, 30e-3, 3001)
+    value = 0.70 + np.where((time > 12e-3) & (time < 14e-3), 2e-3, 0.0)
+    value -= np.where((time > 20e-3) & (time < 21e-3), 3e-3, 0.0)
+    assert glitch(time, value, 10e-3) == pytest.approx(3e-3, rel=1e-9)
+    assert glitch(time, value, 10e-3, window=8e-3) == pytest.approx(2e-3, rel=1e-9)
+    with pytest.raises(ModelError, match="does not hold"):
+        glitch(time, value, 20e-3)
+
+
+def test_change_must_name_its_ranges():
+    change = pulse_change(4e-10, 1e-4)
+    with pytest.raises(ModelError, match="names no range 'high'"):
+        FilterModel({"low": linear_range()}, SILENT, {("high", "low"): change})
+    with pytest.raises(ModelError, match="RangeChange of that pair"):
+        FilterModel({"low": linear_range(), "high": linear_range(name="high")}, SILENT,
+                    {("low", "high"): change})
+
+
+def test_read_range_changes():
+    filter_model = read_both(CASES / "complete")
+    down = filter_model.changes["high", "low"]
+    up = filter_model.changes["low", "high"]
+    assert isinstance(down, RangeChange)
+    assert down.total == pytest.approx(4e-10 * 0.1095e-3 / 2, rel=1e-9)
+    assert up.total == pytest.approx(-3e-10 * 0.1095e-3 / 2, rel=1e-9)
+    assert down.level == pytest.approx(LEVEL, rel=1e-12)
+    assert gm(filter_model.ranges["high"], LEVEL) == pytest.approx(1.25e-8, rel=1e-9)
+    assert filter_model.ranges["high"].lag == pytest.approx(5e-5, rel=1e-8)
+
+
+@pytest.mark.parametrize("name", ["glitch_high_low_055.dat", "glitch_low_high_055.dat"])
+def test_missing_glitch_file(tmp_path, name):
+    folder = complete_folder(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(ModelError, match=f"{name}: missing block data file"):
+        read_both(folder)
+
+
+def test_garbled_glitch_file(tmp_path):
+    folder = complete_folder(tmp_path)
+    name = "glitch_high_low_055.dat"
+    shutil.copy(CASES / "garbled" / name, folder / name)
+    with pytest.raises(ModelError, match=f"{name}:7: 2 values, the header names 3 columns"):
+        read_both(folder)
+
+
+def test_glitch_file_without_an_edge(tmp_path):
+    folder = complete_folder(tmp_path)
+    name = "glitch_low_high_055.dat"
+    time = np.linspace(0.0, 22e-3, 221)
+    write_table(folder / name, {"time": time, "iout": np.full(time.size, 1e-12),
+                                "vrange": np.zeros(time.size)})
+    with pytest.raises(ModelError, match=f"{name}: range pin from 0 V to 0 V has no edge"):
+        read_both(folder)
+
+
+def test_change_of_a_range_not_read(tmp_path):
+    with pytest.raises(ModelError, match="names no range 'high'"):
+        read_low(CASES / "complete", changes=(("high", "low", "055"),))

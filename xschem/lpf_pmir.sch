@@ -13,6 +13,7 @@ C {ipin.sym} -400 -240 0 0 {name=p3 lab=VCN}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=OLC}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VCR}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VINT}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=GXR}
 
 T {diode stack on OL, four 2/8 units in series
 long stack for DIBL and matching at 53 pA (low range, tt)} 0 -380 0 0 0.3 0.3 {}
@@ -43,3 +44,12 @@ C {lab_pin.sym} 320 50 0 1 {name=l13 lab=VINT}
 C {lab_pin.sym} 280 80 0 0 {name=l14 lab=VCN}
 C {lab_pin.sym} 320 110 0 1 {name=l15 lab=VCR}
 C {lab_pin.sym} 320 80 0 1 {name=l16 lab=VSS}
+
+T {range-change charge, 5 x 5 um MIM from GXR to VCR, about 55 fF
+A range change moves OL by n UT ln 10, and the charge of the mirror's
+gates reaches VINT late, about 30 fC at tt. GXR moves the same way by
+the gate-line voltage, and its charge reaches VINT through the cascode
+with a similar lag} 600 -40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 80 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 50 0 1 {name=l17 lab=VCR}
+C {lab_pin.sym} 600 110 0 1 {name=l18 lab=GXR}

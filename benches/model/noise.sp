@@ -9,7 +9,11 @@ lpf model noise
 
 .include ../../spice/lpf_top.spice
 
-.param rsel=0
+.param rsel=0 ssel=0
+
+* Currents into VINT are a few pA, so abstol drops from 1 pA to 1 fA. With
+* the default, single points of a VINT sweep stopped 0.5 pA off their line.
+.options abstol=1e-15
 
 * supplies
 vsup   vdd    0    {vdd}
@@ -30,11 +34,13 @@ vint   vint   0    dc 0.55 ac 1
 * current into VINT as a voltage
 hsense isense 0    vint 1
 
-* range pin, 10 kOhm
+* range pins, 10 kOhm
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
+vslw   ssrc   0    dc {ssel*vdd}
+rslw   ssrc   slow 10k
 
-xdut   vdd 0 inp out out inn ibias range vint lpf_filter
+xdut   vdd 0 inp out out inn ibias range slow vint lpf_filter
 
 * converter input
 cload  out    0    10p
@@ -45,9 +51,12 @@ set wr_singlescale
 set wr_vecnames
 
 * OTA, each range
-let rs = 0
-foreach rname low high
+let k = 0
+foreach rname low high slow
+  let rs = k eq 1
+  let ss = k eq 2
   alterparam rsel = $&rs
+  alterparam ssel = $&ss
   reset
   op
   noise v(isense) vinp dec 20 0.01 10k
@@ -55,10 +64,14 @@ foreach rname low high
   let inoise = inoise_spectrum
   wrdata noise_ota_{$rname}.dat inoise
   destroy all
-  let rs = rs + 1
+  let k = k + 1
 end
 
 * buffer, high range
+alterparam rsel = 1
+alterparam ssel = 0
+reset
+op
 noise v(out) vint dec 20 0.01 10k
 setplot noise1
 let inoise = inoise_spectrum

@@ -14,7 +14,11 @@ lpf model ota
 
 .include ../../spice/lpf_top.spice
 
-.param lev=0.55 rsel=0 span=0.3 bend=3
+.param lev=0.55 rsel=0 ssel=0 span=0.3 bend=3
+
+* Currents into VINT are a few pA, so abstol drops from 1 pA to 1 fA. With
+* the default, single points of a VINT sweep stopped 0.5 pA off their line.
+.options abstol=1e-15
 
 * supplies
 vsup   vdd    0    {vdd}
@@ -33,11 +37,13 @@ rin    insrc  inp  5k
 vinn   inn    0    dc {lev}
 vint   vint   0    dc {lev}
 
-* range pin, 10 kOhm
+* range pins, 10 kOhm
 vrng   rsrc   0    dc {rsel*vdd}
 rrng   rsrc   range 10k
+vslw   ssrc   0    dc {ssel*vdd}
+rslw   ssrc   slow 10k
 
-xdut   vdd 0 inp out out inn ibias range vint lpf_filter
+xdut   vdd 0 inp out out inn ibias range slow vint lpf_filter
 
 * converter input
 cload  out    0    10p
@@ -46,11 +52,16 @@ cload  out    0    10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let rs = 0
-foreach rname low high
+
+* RANGE and SLOW of the low, high and slow ranges
+let k = 0
+foreach rname low high slow
+  let rs = k eq 1
+  let ss = k eq 2
   foreach lev 040 055 070
     let level = $lev / 100
     alterparam rsel = $&rs
+    alterparam ssel = $&ss
     alterparam lev = $&level
     reset
 
@@ -68,7 +79,7 @@ foreach rname low high
     let iout = i(vint)
     wrdata gout_{$rname}_{$lev}.dat vint iout
   end
-  let rs = rs + 1
+  let k = k + 1
 end
 .endc
 
