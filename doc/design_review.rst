@@ -203,3 +203,97 @@ run that covers it.
      - A 20 ms fallback transient and a 1e15 Ohm shunt on every node, each
        with its reason in the configurations.
      - fc rows at -40 C; core_gm_ratio; design notes 3.4
+
+3. Third range and the signed-off filter
+========================================
+
+The plan's third range, self-check and logic were reviewed by reading and
+hand calculation, and the signed-off filter by reading its netlists and the
+extracted core and by single-bench runs (Design review of the lpf plan,
+section 5). The table below keeps the findings that bear on the third range
+and the repairs of the signed-off filter, with the repair taken and the run
+that covers it. The self-check's findings are kept with the self-check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R15
+     - A 1 Hz range split by one unit of the pair's size carries a current
+       sigma near 11 %, so the ratio to the low range misses 9.5 to 10.5 on
+       about half of parts, and a dump at VSS moves the split by DIBL.
+     - blocks the 1 Hz range
+     - Forty pfet_01v8 2/8 units a side, four always on DL or DR (64 um2),
+       36 switched in lpf_rsw to DL or to a dump diode of the input array's
+       current density, within 15 mV of DL. The switches sit at the
+       splitter's drains.
+     - fc_ratio_slow at every corner and temperature; fc_ratio_slow_sampled
+       (30 samples); offset_sigma_slow; the splitter fault
+   * - R18
+     - The sampled ratio was run at tt alone, and at ff_hot, 85 C its mean
+       sat 3.4 sigma below 10.5.
+     - real risk on the ratio row
+     - The ratio is sampled at every corner at its worst temperature. The
+       splitter's lag and the cascodes moved the ratio's mean at ff_hot, 85 C
+       and the spread over the corners is centred with 39 against 4 columns.
+     - fc_ratio_sampled, fc_ratio_sampled_cold and fc_ratio_sampled_hot;
+       `make mismatch` with 300 samples at tt, ss_cold and ff_hot
+   * - R19
+     - A range change left about 4 mV at OUT that decays with the new range's
+       time constant.
+     - real risk, a converter error after each change
+     - Traced to the charge on the mirror's gates, which moves by n UT ln 10
+       and reaches VINT late. GX couplings cut in the layout, cascodes on the
+       core's drains, and a 5 um MIM square from GXR to the right cascode's
+       source returns the charge with a similar lag. The model carries the
+       measured charge.
+     - row glitch (func bench, at most 1 mV, every corner); the model
+       bench's glitch figures; design notes 6.5
+   * - R20
+     - 10 mV of 50 Hz on VDD reached OUT at about -36 dB in the low range on
+       the extracted core.
+     - real risk, mains ripple in a loop-powered transmitter
+     - Traced to OL's capacitance to VSS, whose ripple current the mirror
+       copies. VSS shields alone did not help, a cancelling capacitor gave
+       49.5 dB. Cascodes on both core drains keep that capacitance on a node
+       that does not follow VDD.
+     - row psrr (psrr bench, at least 60 dB, every corner, three ranges);
+       design notes 6.4
+   * - R21
+     - A fallback to the 20 ms transient operating point reads a state far
+       from equilibrium in the low and 1 Hz ranges.
+     - risk to every figure
+     - A nodeset of VINT and OUT at the input level in every closed-loop
+       bench, and a post step that fails a run whose operating point came
+       from the fallback.
+     - post_op.py on every bench of signoff/lpf.toml and on the core bench;
+       tests/test_oplog.py
+   * - P7
+     - The core bench drove the pair's gates and held VINT from ideal
+       sources and set the range by wiring the gate lines.
+     - bench realism
+     - Inputs and the VINT holds through 5 kOhm, lpf_rsw driven by RANGE and
+       SLOW through 10 kOhm, three copies for the three ranges.
+     - core_gm_ratio on the extracted core
+   * - P8
+     - The tail mirror copied 20 um fingers to 24.5 um fingers.
+     - accuracy of the tail current over process
+     - Forty and forty-nine 2/4 units.
+     - pair and ac benches; design notes 6.8
+   * - P9
+     - Headroom above the span was not shown.
+     - margin only
+     - The droop bench also runs at IN of 0.75 V (0.886 at ss_cold), kept as
+       a stretch row.
+     - gm_droop_075; design notes 6.9
+   * - P10
+     - The datasheet gave the THD at half the corner as at five times the
+       corner.
+     - documentation
+     - Corrected from the model records of `make plots`.
+     - datasheet section 6

@@ -503,3 +503,192 @@ the six (two ranges, three input levels).
 | Model noise, low range (uVrms)  | 44.66   | 41.82   | 48.86   |
 | Against the noise deck (%)      | 1.2     | 0.8     | 1.5     |
 | Model THD, 300 mVpp, 20 Hz (%)  | 0.200   | 0.361   | 0.129   |
+
+### 5.6 Range-change charge moved with the integration method
+
+The first glitch block run, with VINT held and 100 us steps, gave 37.0 fC
+under the trapezoidal rule against 33.2 fC under Gear for the change from
+high to low at tt on the schematic, and the model then missed the whole
+filter's glitch by -12 % and +7 %. Cause: under the trapezoidal rule the held
+source's current rang by about 7 pA from step to step, which biased the
+settled current, and Gear with 100 us steps smeared the fast part, which
+decays in about 100 us. Fix: Gear with steps held to 10 us, which gave
+36.86 fC against 36.90 fC at 5 us. The model's glitch then lay within 0.4 %
+to 0.9 % of a 10 us run of the whole filter (model bench, extracted core,
+tt, ss_cold and ff_hot).
+
+### 5.7 VINT sweep off its line
+
+After the splitter was added, one point of the high range's VINT sweep at
+0.66 V read 0.55 pA above its neighbours (tt, schematic), and the model
+refused the file. Cause: ngspice's default abstol of 1 pA lets a DC point stop
+that far off, against output currents near 5 pA in the 1 Hz range. Fix:
+abstol of 1e-15 in the block decks. The sweep then lies on its line within
+2 fA.
+
+### 5.8 Glitch figure and the func bench's step
+
+With the func bench's 200 us largest step, the low-to-high glitch reads up
+to 7 % above a 10 us run of the same filter (1.428 mV against 1.333 mV at
+ss_cold on the extracted core, before the charge return of section 6.5). The
+row on the glitch judges the func bench's own figure.
+
+## 6. Third range and repairs
+
+The 1 Hz range divides the pair's current ahead of the dividers by a splitter
+of forty pfet_01v8 2/8 units a side, gates on VSS and bulk on the pair's
+n-well. Four units a side always drain to DL or DR, and the other 36 reach
+them through lpf_rsw, or a dump diode in the 1 Hz range. The figures below
+come from `signoff sim signoff/lpf.toml BENCH --corner C` runs, on the
+schematic where it is named and otherwise with the extracted core.
+
+### 6.1 Splitter and dump
+
+Four units of 2/8 a side hold 64 um2 of gate on DL, which puts the
+splitter's share of the offset near 1 mV. A single-device run at 0.16 nA a
+unit (the pair's current over forty) gave V_SG of 1.01 V at ss, -40 C and
+0.71 V at ff, 85 C with the n-well 0.5 V above the source, so the pair keeps
+more than 0.4 V across it with IN at 0.70 V. Lowering a unit's drain from
+0.4 V to 0 V moved its source by 0.25 mV, about 0.7 % of its current, so L =
+8 keeps the split nearly free of the dump's voltage. The dump diode is
+fourteen nfet_01v8 36/4 (nf = 8), 504/4 in all against the 56/4 of the
+input array on DL, which holds the dump within 15 mV of DL at tt, ss, -40 C
+and ff, 85 C and -40 C (device runs at the 1 Hz range's densities).
+
+### 6.2 1 Hz ratio low at 85 C on the schematic
+
+The first ac run of the three ranges (schematic, tt) gave a low-range corner
+over 1 Hz corner of 10.05 at -40 C and 10.01 at 27 C but 9.43 to 9.50 at
+85 C, and 9.30 at ss_cold, 85 C. The core bench agreed (gm_ratio_slow 9.44
+at tt, 85 C). Cause: the columns run at a tenth of their low-range current
+in the 1 Hz range, about 1.3 pA at tt, and at 85 C the junction leakage of
+their inner nodes is of that order. A device run of one unit against one
+column at 5.7 pA and 57 pA a unit showed the column's incremental copy rising
+6 % at the low current at tt, 85 C with the schematic's junctions (every unit
+0.145 um2 and 1.58 um of edge a terminal). With the drawn strip's bare inner
+nodes (0.072 um2 and 0.58 um each) the same run gave 0.9 %, 0.2 % and 3.1 %
+at tt, ss and ff, 85 C. The extracted core gave a ratio of 9.94 to 10.07 at
+tt and ss_cold and 10.38 at ff_hot, 85 C (ac bench, extracted core, with the
+cascodes of section 6.3). The schematic's column junctions overstate the
+inner nodes, so the 1 Hz ratio at 85 C is judged on the extracted core.
+
+### 6.3 Leakage balance and output cascodes
+
+In the 1 Hz range at tt, 85 C, the core's OL side sank 1.2 pA more than its
+VINT side with OL held at 1.2 V and VINT at 0.55 V, 10 mV of systematic
+offset on 0.13 nS. With OL held at 0.55 V the two sides matched exactly. A
+run of one idle column (gate on VSS) gave 0.72 pA at 0.55 V and 0.026 pA more
+at 1.2 V, so the 35 idle columns' drain-induced leakage made most of it.
+
+Attempt 1: two extra idle columns with their drains on VINT alone cut the
+difference to 0.2 pA at tt, 85 C and 0.3 pA at ff_hot, 85 C (schematic), but
+only at one pair of drain voltages.
+
+Attempt 2, kept: nfet_01v8 cascodes, sixteen 0.5/4 units a side in lpf_pmir,
+hold the core's drains on both sides (OLC and VCR) at the same voltage, about
+0.2 V below a bias VCN made by one 0.5/4 diode on 2.2 nA in lpf_bias. The
+extra idle columns were taken out again. The systematic offset at 85 C fell
+to 0.27 mV (low and high ranges) and 1.27 mV (1 Hz range) at ff_hot, the
+offset sigma at tt to 2.12, 1.60 and 2.40 mV in the low, high and 1 Hz
+ranges, and the track error to 0.31 mV at worst (offset and func benches,
+extracted core, 30 samples at tt). The cascodes' sources sit at 0.14 V
+(high range) to 0.29 V (1 Hz range) at tt. Their pole scales with the
+current, so it lags each range's corner by the same phase and leaves the
+ratios in place.
+
+### 6.4 Supply rejection 36 dB on the extracted core
+
+A 10 mV, 50 Hz sine on VDD reached OUT 36.5 dB below it in the low range at
+tt on the extracted core, 59.8 dB on the schematic (psrr bench). Cause: OL
+follows VDD through the mirror's diode, so every femtofarad from OL to VSS
+draws a ripple current that the mirror copies into VINT, and coupling from OL
+to VINT counts twice. The core put 291 fF on OL, and a run without it gave
+59.9 dB.
+
+Attempt 1: VSS shields between the OL and VINT tracks and between DL and DR,
+and the track order swapped from row to row, cut OL-VINT from 97.6 fF to
+2.5 fF and DL-DR from 106.8 fF to 4.9 fF, but OL to VSS rose to 283 fF, so
+the figure held at 36.5 dB (low), 42.7 dB (high) and 39.8 dB (1 Hz).
+
+Attempt 2: a MIM capacitor from the inner node of the mirror's output stack
+next to VINT, which also follows VDD, to VSS, to draw the same ripple from
+the output. 10, 13 and 16 um squares gave at best 49.5 dB (low range, tt,
+small-signal run at 50 Hz), because the stack's inner node shifts the
+current's phase.
+
+Attempt 3, kept: the cascodes of section 6.3 keep OL's large capacitance on
+OLC, which does not follow VDD. The psrr bench then gave 67.6, 71.9 and
+68.8 dB at tt, 68.1 to 70.1 dB at ss_cold and 66.5 to 72.6 dB at ff_hot.
+
+### 6.5 Range-change glitch
+
+The glitch after a change between the low and high ranges was about 4 mV on
+the first extracted core. Cause: the mirror's gate node OL moves by about
+n UT ln 10 when its current changes tenfold, and the charge on its gates
+(about 30 fC) is taken from the left columns' current, so it reaches VINT
+late while the right side's change is direct. On the schematic the glitch
+followed the mirror's gate area: 1.86, 0.98 and 0.34 mV at tt for stacks of
+2/8, 2/4 and 1/2 units (func-like run, low to high). A smaller mirror was not
+taken, because the mirror's mismatch acts on its whole current, leakage
+included, in the 1 Hz range at 85 C.
+
+Attempt 1: the layout's couplings of GXL to OL (46.5 fF) and GXR to VINT
+(11.2 fF) were cut to 3.2 fF and 3.4 fF, and with the cascodes the func
+bench gave 1.47 to 1.54 mV at tt, 1.33 to 1.43 mV at ss_cold and 1.42 to
+1.44 mV at ff_hot.
+
+Attempt 2: a 7 um MIM square (about 100 fF) from GXR straight to VINT, to
+return the charge by the gate line's own swing, gave 1.56, 2.23 and 0.97 mV.
+The returned charge arrives at once and the mirror's late, so each change
+left a dip and a peak, and at ss_cold the gate line swings 0.42 V against
+0.29 V at tt.
+
+Attempt 3: the same capacitor from GXR to VCR, the right cascode's source,
+so that the returned charge passes the cascode with a lag near the mirror's,
+gave 0.39 to 1.19 mV at tt, 1.09 to 1.89 mV at ss_cold and 0.28 to 0.62 mV at
+ff_hot, too much charge.
+
+Attempt 4, kept: a 5 um square (about 55 fF) from GXR to VCR gave 0.60 to
+0.61 mV at tt, 0.32 to 0.95 mV at ss_cold and 0.89 to 0.91 mV at ff_hot,
+inside the 1 mV aim. A 4 um square gave 0.91, 0.60 and 1.13 mV. The charge
+tracks the gate-line voltage, which falls with temperature, while the
+mirror's charge holds nearly steady, so the margin is thinnest at ss_cold
+and ff_hot.
+
+### 6.6 Transconductance 16 % low at 85 C on the extracted core
+
+With the splitter first drawn, the low-range corner at tt, 85 C was 8.14 Hz
+on the extracted core against 9.71 Hz before. The core's transconductance
+was 1.024 nS against 1.214 nS on the schematic, with DL 8 mV low. Cause: the
+splitter rows' end dummies had their diffusion on VSS inside the n-well on
+TAIL, and the extraction gave one of them the whole VSS net's p diffusion
+(687 um2, 8 mm of edge) as a junction to the n-well, which leaked about 2 nA
+of the tail's 13 nA at 85 C. Fix: the dummies' diffusion and gate on the
+row's pair drain net, so no pfet has a terminal on VSS. The transconductance
+then read 1.201 nS.
+
+### 6.7 Operating point
+
+ngspice's transient fallback settles the low range only about 90 mV in
+20 ms. Every bench that runs an operating point now sets a nodeset of VINT
+and OUT at the input level, and benches/post_op.py reads each run's log and
+fails the run, with no figures, when an operating point came from the
+fallback or the log can't be read. The first `.nodeset v(xdut.xfilter.vint)`
+was ignored with a warning, because lpf_top passes VINT up as its own net,
+so the node is xdut.vint. No bench fell back at any corner on the schematic.
+
+### 6.8 Tail mirror of unequal fingers
+
+The tail diode was 80/4 in 20 um fingers and the tail source 98/4 in 24.5 um
+fingers, so the copy followed the kit's width-dependent threshold of section
+2.2. Both are now 2/4 units, forty in the diode and forty-nine in the
+source. The tail current (pair bench, schematic) moved from 12.87 to
+13.07 nA at tt, from 12.29 to 12.41 nA at ss_cold and from 13.23 to 13.47 nA
+at ff_hot, and fc_low at tt, 27 C from 9.78 to 9.82 Hz to 9.92 to 9.95 Hz.
+
+### 6.9 Droop above the span
+
+At ss_cold with IN at 0.75 V the core's transconductance is 0.886 of that at
+0.55 V, with 39 mV across the tail source, against 0.980 and 84 mV at 0.70 V
+(droop bench, schematic). The tail leaves saturation within 50 mV above the
+span, so the 0.75 V figure is a stretch row.
