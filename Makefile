@@ -108,17 +108,23 @@ crossings: deps netlist
 	done
 	@cat build/crossings/summary.txt
 
-# offset and corner ratio under mismatch at tt, 30 and 300 samples, outside CI
-mismatch: deps netlist
+# offset and corner ratios under mismatch, 300 samples at each corner, outside CI
+# Each corner runs at its own temperature, where the sampled ratio rows of
+# signoff/lpf.toml are judged (-40 C at ss_cold, 85 C at ff_hot).
+MISMATCH := tt@27 ss_cold@-40 ff_hot@85
+
+mismatch: deps netlist layout
 	@mkdir -p build/mismatch
 	@rm -f build/mismatch/summary.txt
-	@for samples in 30 300; do \
-	  signoff sim signoff/lpf.toml offset ac --corner tt --samples $$samples -j $(JOBS) \
-	    --out build/mismatch/samples_$$samples > build/mismatch/samples_$$samples.log 2>&1; \
-	  { echo "== $$samples samples"; \
-	    grep -E '^row (offset_sigma_(low|high)|fc_ratio_sampled),' build/mismatch/samples_$$samples.log; \
-	    grep -E '^(offset|ac) tt mismatch' build/mismatch/samples_$$samples.log; \
-	    $(PYTHON) benches/sample_stats.py build/mismatch/samples_$$samples/spec/values.csv fc_ratio_sampled; \
+	@for entry in $(MISMATCH); do \
+	  corner=$${entry%@*}; temp=$${entry#*@}; \
+	  signoff sim signoff/lpf.toml offset ac --corner $$corner --at temp=$$temp --samples 300 -j $(JOBS) \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+	  { echo "== $$corner, $$temp C, 300 samples"; \
+	    grep -E '^(offset|ac) .*mismatch' build/mismatch/$$corner.log; \
+	    for row in fc_ratio_sampled fc_ratio_slow_sampled offset_sigma_low offset_sigma_high offset_sigma_slow; do \
+	      $(PYTHON) benches/sample_stats.py build/mismatch/$$corner/spec/values.csv $$row; \
+	    done; \
 	    echo; } >> build/mismatch/summary.txt; \
 	done
 	@cat build/mismatch/summary.txt
