@@ -692,3 +692,29 @@ At ss_cold with IN at 0.75 V the core's transconductance is 0.886 of that at
 0.55 V, with 39 mV across the tail source, against 0.980 and 84 mV at 0.70 V
 (droop bench, schematic). The tail leaves saturation within 50 mV above the
 span, so the 0.75 V figure is a stretch row.
+
+### 6.10 Offset sigma in the 1 Hz range at 85 C
+
+The offset bench with 30 samples at ff_hot, 85 C gives an offset sigma in the
+1 Hz range far above the 2.40 mV at tt. Cause: at 85 C the drains on OLC
+leak about 30 pA, several times the range's own output current, and all of
+it passes the PMOS mirror, whose mismatch (about 3 % a sigma for stacks of
+four 2/8 units) turns it into a current error at VINT against a
+transconductance of 0.12 nS. In the low range the same error is a tenth as
+large at the input.
+
+Attempt 1: the first cut of the range, without cascodes, gave 7.75 mV
+(schematic).
+
+Attempt 2: the cascodes of section 6.3 gave 7.50 mV (extracted core, whole
+sign-off run). They balance the drain voltages but leave the leakage on OLC.
+
+Attempt 3: mirror stacks of 4/8 units, twice the gate area, gave 5.55 mV but
+a range-change glitch of 2.09 mV at ff_hot (offset and func benches,
+extracted core), because the glitch follows the mirror's gate charge
+(section 6.5). That mirror was not kept.
+
+The row stays unmet with 7.50 mV as the kept design's figure. Meeting both
+rows needs the leakage kept out of the mirror, for example idle columns that
+leak less than today's 0.72 pA each at 85 C, or a mirror whose mismatch does
+not grow as its gate charge falls.
