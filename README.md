@@ -7,33 +7,49 @@
 lpf is the smoothing filter of a bridge channel in a pressure or flow
 transmitter ASIC, on SKY130. It is a first-order, unity-gain Gm-C low-pass with
 its 20 pF capacitor on chip and a corner of 10 Hz or 100 Hz chosen by the RANGE
-pin. It runs from 1.62 V to 1.98 V and from -40 C to 85 C on 0.75 uA, and
-drives a converter's 10 pF input.
+pin, or 1 Hz when the SLOW pin is high. It runs from 1.62 V to 1.98 V and from
+-40 C to 85 C on 0.75 uA, and drives a converter's 10 pF input.
 
 A symmetrical OTA with a pfet_01v8 input pair is divided down by
 series-parallel current copiers of identical nfet_01v8 units. The range pin
 switches how many identical columns of series units conduct, 39 in the high
 range against 4 in the low one. The high range's gate line and columns lag its
 transconductance and lift its corner about 3 %, so 39 columns rather than 40
-centre the corner ratio near 10.0. A two-stage Miller buffer drives OUT, and
-the OTA senses OUT. The input pair runs in moderate inversion, with an
-inversion coefficient of 0.114 at tt, 27 C, and its tail source keeps 85 mV at
-ss, 1.62 V, -40 C with IN at 0.70 V. The core (input pair and divider arrays) is
-drawn in Magic and every row of the filter runs with its extracted netlist in
-place.
+centre the corner ratio near 10.0. For the 1 Hz range a splitter of forty
+identical pfet_01v8 units a side sits between each pair drain and its divider,
+and SLOW sends 36 of them to a dump, so four of forty feed the divider. Output
+cascodes hold both sides' column drains at the same low voltage, which keeps
+OL's capacitance off the node that follows VDD and balances the drains'
+leakage. A two-stage Miller buffer drives OUT, and the OTA senses OUT. The
+input pair runs in moderate inversion, with an inversion coefficient of 0.111
+at tt, 27 C. The core (input pair, splitter and divider arrays) is drawn in
+Magic and every row of the filter runs with its extracted netlist in place.
 
 ## 1. Block diagram
 
 ```
- IN ----> INP  [ lpf_core: pfet pair -> DL, DR -> nfet SP dividers ] --OL--> [ lpf_pmir ] --+
-          INN <-------------------------------------------------+                |          |
-                                                                |             VINT <--------+
- IBIAS -> [ lpf_bias ] --TAIL--> pair tail                       |                |
-                       --IB----> [ lpf_buf ] <-------------------|-------- VINT --+-- [ lpf_cap ] -- VSS
-                                      |                          |
-                                      +------------> OUT --------+------> converter, 10 pF
- RANGE -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
+ IN ----> INP  [ lpf_core: pfet pair -> splitter -> DL, DR -> nfet SP dividers ] --OLC--> [ lpf_pmir ] --+
+          INN <---------------------------------------------------------------+   --VCR-->  cascodes,    |
+                                                                              |             mirror       |
+ IBIAS -> [ lpf_bias ] --TAIL--> pair tail, --VCN--> cascode gates             |                VINT <----+
+                       --IB----> [ lpf_buf ] <-------------------------------- | ------ VINT --+-- [ lpf_cap ]
+                                      |                                        |
+                                      +------------> OUT ----------------------+------> converter, 10 pF
+ RANGE, SLOW -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
+                            --SL, SR<---> splitter's switched units to DL, DR or the dumps
 ```
+
+The pins of lpf_top are given below.
+
+| Pin   | Type       | Range            | Notes                                          |
+|-------|------------|------------------|------------------------------------------------|
+| VDD   | supply     | 1.62 V to 1.98 V | -40 C to 85 C                                  |
+| VSS   | ground     | 0 V              |                                                |
+| IN    | analog in  | 0.40 V to 0.70 V | gate of the input pair                         |
+| OUT   | analog out | 0.40 V to 0.70 V | drives 10 pF                                   |
+| IBIAS | current in | 100 nA           | into the pin, sets every bias                  |
+| RANGE | 1.8 V CMOS | 0 or 1           | 0 selects 10 Hz, 1 selects 100 Hz              |
+| SLOW  | 1.8 V CMOS | 0 or 1           | 1 selects 1 Hz and overrides RANGE             |
 
 ## 2. Results
 
@@ -45,49 +61,66 @@ over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 
 | Row                                   | Limit         | tt, 27 C | Worst | Unit  | Status                |
 |---------------------------------------|---------------|----------|-------|-------|-----------------------|
-| Low-range corner                      | 6 to 16       | 9.72     | 7.20  | Hz    | met, extracted core   |
-| High-range corner                     | 60 to 160     | 97.6     | 71.6  | Hz    | met, extracted core   |
-| Corner ratio                          | 9.5 to 10.5   | 10.04    | 10.14 |       | met, extracted core   |
-| Corner ratio, 30 mismatch samples     | 9.5 to 10.5   |          | 9.71  |       | met, extracted core   |
-| Offset sigma, low range (30 samples)  | 5             | 3.10     |       | mV    | met, extracted core   |
-| Offset sigma, high range              | 5             | 2.67     |       | mV    | met, extracted core   |
-| THD, 300 mVpp at 20 Hz, high range    | 1             | 0.20     | 0.36  | %     | met, extracted core   |
-| Noise, 0.1 Hz to 1 kHz, low range     | 80            | 44.1     | 48.1  | uVrms | met, extracted core   |
+| Low-range corner                      | 6 to 16       | 9.78     | 7.10  | Hz    | met, extracted core   |
+| High-range corner                     | 60 to 160     | 97.8     | 70.3  | Hz    | met, extracted core   |
+| 1 Hz range corner                     | 0.6 to 1.6    | 0.978    | 0.710 | Hz    | met, extracted core   |
+| High-to-low corner ratio              | 9.5 to 10.5   | 10.00    | 9.89, 10.15 |  | met, extracted core   |
+| Low-to-1 Hz corner ratio              | 9.5 to 10.5   | 10.00    | 10.28 |       | met, extracted core   |
+| High-to-low ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.83, 10.21 | | met, extracted core  |
+| High-to-low ratio, 30 samples, ss_cold at -40 C | 9.5 to 10.5 |   | 9.70, 10.15 | | met, extracted core |
+| High-to-low ratio, 30 samples, ff_hot at 85 C | 9.5 to 10.5 |     | 10.01, 10.34 | | met, extracted core |
+| Low-to-1 Hz ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.77, 10.15 | | met, extracted core  |
+| Offset sigma, low range (30 samples)  | 5             | 2.12     |       | mV    | met, extracted core   |
+| Offset sigma, high range              | 5             | 1.60     |       | mV    | met, extracted core   |
+| Offset sigma, 1 Hz range              | 5             | 2.40     |       | mV    | met, extracted core   |
+| Offset sigma, 1 Hz range, ff_hot, 85 C | 5            |          | 7.50  | mV    | missed, listed in signoff/pending |
+| THD, 300 mVpp at 20 Hz, high range    | 1             | 0.21     | 0.40  | %     | met, extracted core   |
+| Noise, 0.1 Hz to 1 kHz, low range     | 80            | 44.5     | 49.4  | uVrms | met, extracted core   |
+| Noise, 0.1 Hz to 1 kHz, 1 Hz range    | 80            | 43.7     | 69.1  | uVrms | met, extracted core   |
 | Supply current with IBIAS             | 3             | 0.75     |       | uA    | met, extracted core   |
-| Track error at tt                     | 5             | 1.30     |       | mV    | met, extracted core   |
-| Track error, every corner             | 10            | 1.30     | 2.31  | mV    | met, extracted core   |
+| Track error at tt, low and high       | 5             | 0.15     |       | mV    | met, extracted core   |
+| Track error, every corner             | 10            | 0.15     | 0.31  | mV    | met, extracted core   |
+| Track error at tt, 1 Hz range         | 5             | 0.35     |       | mV    | met, extracted core   |
+| Track error, 1 Hz range, every corner | 10            | 0.35     | 1.48  | mV    | met, extracted core   |
+| Range-change glitch                   | 1             | 0.61     | 0.95  | mV    | met, extracted core   |
+| Supply rejection, 50 Hz, three ranges | 60 minimum    | 67.6     | 66.6  | dB    | met, extracted core   |
 | Buffer phase margin                   | 45 minimum    | 71.5     | 68.5  | deg   | met, extracted core   |
-| Filter loop phase margin              | 45 minimum    | 87.4     | 87.0  | deg   | met, extracted core   |
-| Pair inversion coefficient            | 0.1 minimum   | 0.114    |       |       | met, extracted core   |
-| Gm at IN 0.70 V over 0.55 V, ss_cold  | 0.95 minimum  |          | 0.983 |       | met, extracted core   |
-| Model corner against transistors      | 5             | 0.46     | 0.52  | %     | met, model            |
-| Model noise against the noise deck    | 10            | 1.2      | 1.5   | %     | met, model            |
-| Stretch: offset sigma, low range      | 3             | 3.10     |       | mV    | missed (stretch)      |
-| Stretch: offset sigma, high range     | 3             | 2.67     |       | mV    | met, extracted core   |
-| Stretch: systematic offset at 85 C    | 2             | 1.51     | 1.90  | mV    | met, extracted core   |
+| Filter loop phase margin              | 45 minimum    | 86.8     | 86.3  | deg   | met, extracted core   |
+| Filter loop phase margin, 1 Hz range  | 45 minimum    | 89.0     | 89.0  | deg   | met, extracted core   |
+| Pair inversion coefficient            | 0.1 minimum   | 0.111    |       |       | met, extracted core   |
+| Gm at IN 0.70 V over 0.55 V, ss_cold  | 0.95 minimum  |          | 0.977 |       | met, extracted core   |
+| Model corner against transistors      | 5             | 0.63     | 0.69  | %     | met, model            |
+| Model noise against the noise deck    | 10            | 0.29     | 0.57  | %     | met, model            |
+| Stretch: offset sigma, low range      | 3             | 2.12     |       | mV    | met, extracted core   |
+| Stretch: offset sigma, high range     | 3             | 1.60     |       | mV    | met, extracted core   |
+| Stretch: systematic offset at 85 C    | 2             | 0.22     | 0.27  | mV    | met, extracted core   |
+| Stretch: 1 Hz systematic offset at 85 C | 2           | 0.95     | 1.27  | mV    | met, extracted core   |
+| Stretch: Gm at IN 0.75 V over 0.55 V  | 0.95 minimum  |          | 0.883 |       | missed (stretch)      |
 
-The pair's inversion coefficient, the transconductance droop and the model's
-noise are rows of the project's own, and so is the sampled ratio, which every
-one of its 30 samples must meet. The run ends SIGNOFF PASS, and
-signoff/pending, which `make test` prints, lists no open item. The low-range offset sigma misses
-the 3 mV stretch row, which gates nothing, because the moderate-inversion pair
-has a tenth of the first cut's gate area.
+Every row after the specification's own seven and the main function is a row
+of the project's own. Each sampled ratio row must hold in every one of its 30
+samples. The run ends SIGNOFF OPEN: signoff/pending, which `make test` prints,
+lists the 1 Hz range's offset sigma at ff_hot, 85 C, missed after three
+recorded attempts (doc/design_notes.md, section 6.10), and the ratio
+self-check with its logic, which is not built yet.
 
 The drawn core is judged by `signoff run signoff/lpf_core.toml`, which ends
 SIGNOFF PASS. It is clean in DRC (KLayout and Magic), matches its schematic in
 LVS, and its extracted transconductance ratio, high range over low, lies
-between 9.720 and 9.734 at every corner and temperature. Its area
-(lpf_core.area_um2) is 32,554 um2, 322.8 um by 100.9 um. Its DC ratio is the
-count of 39 against 4. The picture below is made by `make layout-png`.
+between 9.63 and 9.68 at every corner and temperature. Its area
+(lpf_core.area_um2) is 53,368 um2, 327.6 um by 163.0 um. The picture below is
+made by `make layout-png`.
 
 ![Drawn core](doc/layout.png)
 
 A Python model of the loop (lpf/model.py) takes its parameters from block runs
 that the model bench makes at each corner of the sign-off run: the OTA's
-transfer at three input levels, its output conductance, offset current and
-lag, the integrating capacitance with its loads, and the noise densities of
-the OTA and the buffer. Its corner lies within 0.52 % of the transistors' at
-every corner, and it gives the long records (noise to 10 mHz, THD against
+transfer at three input levels in each range, its output conductance, offset
+current and lag, the integrating capacitance with its loads, the noise
+densities of the OTA and the buffer, and the charge that a range change
+injects at VINT. Its corner lies within 0.69 % of the transistors' at every
+corner and range, its range-change glitch within 4.5 % of a fine-step run of
+the whole filter, and it gives the long records (noise to 10 mHz, THD against
 amplitude and frequency, settling and the range change) that the benches
 can't hold.
 
@@ -112,7 +145,8 @@ make test         # pytest, signoff run on each configuration, pending list
 Both install the Python packages of requirements.txt (numpy, scipy, pytest)
 first. CI runs `bash .ci/run`, which installs the Debian packages it needs and
 then runs `make test`. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one
-bench while designing.
+bench while designing. Every bench's post step (benches/post_op.py) fails a run
+whose operating point came from ngspice's transient fallback.
 
 The targets below are run by hand and never by CI.
 
@@ -120,7 +154,7 @@ The targets below are run by hand and never by CI.
 |-----------------|--------------------------------------------------------------------------|------------------|
 | make devices    | the single-device runs behind the design notes                           | build/dev/       |
 | make crossings  | each block's shortest bench at crossings of process, supply and passives | build/crossings/ |
-| make mismatch   | the offset and ac benches at tt with 30 and 300 mismatch samples         | build/mismatch/  |
+| make mismatch   | the offset and ac benches with 300 mismatch samples at tt, ss_cold and ff_hot | build/mismatch/ |
 | make layout     | the GDS of lpf_core from layout/lpf_core.tcl (also run by make signoff)  | build/layout/    |
 | make layout-png | doc/layout.png from that GDS                                             | doc/             |
 | make plots      | the datasheet's curves and model records from the last whole run of signoff/lpf.toml | doc/ |
@@ -138,10 +172,10 @@ The project is laid out as below.
 |--------------|-----------------------------------------------------------------------------------------------------|
 | xschem/      | leaf schematics, one block a file; gen/ holds two schematic generators                              |
 | spice/       | lpf_top and lpf_filter, the block wiring with estimated wire loads                                  |
-| benches/     | ngspice decks (ac, offset, thd, noise, idd, func, stab, pair, droop, core), post scripts, crossing corners |
-| benches/model/ | the model bench's block decks (OTA transfer, small signal, noise); benches/model_bench.py runs them |
+| benches/     | ngspice decks (ac, offset, thd, noise, idd, func, func_slow, stab, pair, droop, psrr, core), post scripts, crossing corners |
+| benches/model/ | the model bench's block decks (OTA transfer, small signal, noise, range-change charge, range change); benches/model_bench.py runs them |
 | benches/dev/ | device and probe decks behind the design notes                                                      |
-| lpf/         | corner, THD, band-noise and settling measurements, and the model of the loop, in Python            |
+| lpf/         | corner, THD, band-noise, settling, supply-tone and operating-point measurements, and the model of the loop, in Python |
 | layout/      | lpf_core.tcl, the Magic script that draws the core, and the layout picture's generator              |
 | tests/       | pytest tests of the measurements; faults/ holds the planted faults as patches                       |
 | signoff/     | sign-off configurations of the filter and the drawn core, locked limits and the pending list        |

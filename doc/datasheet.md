@@ -2,16 +2,16 @@
      datasheet.md  lpf smoothing filter datasheet
      ------------------------------------------------------------------------ -->
 
-# lpf: 10 Hz / 100 Hz series-parallel Gm-C smoothing filter, SKY130
+# lpf: 1 Hz / 10 Hz / 100 Hz series-parallel Gm-C smoothing filter, SKY130
 
 ## 1. Description
 
 lpf is a first-order, unity-gain Gm-C low-pass filter for the bridge channels of
 pressure and flow transmitters. Its corner is 10 Hz or 100 Hz, chosen by the
-RANGE pin, and its integrating capacitor is on chip. It runs from 1.62 V to
-1.98 V and from -40 C to 85 C, draws 0.75 uA including its 100 nA reference
-(idd bench of the sign-off run, section 4), and drives a converter's 10 pF
-input.
+RANGE pin, or 1 Hz with the SLOW pin high, and its integrating capacitor is on
+chip. It runs from 1.62 V to 1.98 V and from -40 C to 85 C, draws 0.75 uA
+including its 100 nA reference (idd bench of the sign-off run, section 4), and
+drives a converter's 10 pF input.
 
 A symmetrical OTA with a pfet_01v8 input pair charges a 20 pF cap_mim_m3_1
 capacitor. Its transconductance is divided by series-parallel current copiers
@@ -28,28 +28,42 @@ always conduct. The other 35 take their gates from a switched line that joins
 the gate line in the high range and sits at VSS in the low range. Every column
 runs at the same current in both ranges, so the DC ratio of the two copy
 factors is the count of 39 against 4. The gate lines and columns lag the
-transconductance, by 78 us in the high range against 286 us in the low range
-at tt (model bench of the sign-off run), so the corner ratio sits about 3 %
-above the DC ratio (9.72 to 9.73 from the core bench against 10.04 from the ac bench,
-extracted core, tt), near 10.0. Four fixed columns a side, not one,
-halve the ratio's spread under mismatch.
+transconductance, so the corner ratio sits about 3 % above the core's DC ratio
+(9.65 from the core bench against 10.00 from the ac bench, extracted core, tt),
+near 10.0.
+
+The 1 Hz range divides the pair's current before the dividers. A splitter of
+forty pfet_01v8 units of 2 um by 8 um a side, with gates on VSS, sits between
+each pair drain and its divider. Four units a side always feed the divider,
+and the other 36 feed it too unless SLOW is high, when lpf_rsw sends them to a
+dump diode held within 15 mV of the divider's gate line. The ratio of the low
+range to the 1 Hz range is then the count of 40 against 4.
+
+Output cascodes of nfet_01v8 units hold the column drains of both sides at the
+same voltage, about 0.2 V, below a bias made in lpf_bias. The PMOS mirror's
+gate node follows VDD, and the cascodes keep the core's wiring and junction
+capacitance off it, which lifts the supply rejection from 36 dB to 67 dB, and
+the equal drain voltages cut the systematic offset at 85 C. A 55 fF
+capacitor from the right gate line to the right cascode's source returns the
+charge that the mirror's gates take at a range change.
 
 The input pair is ten pfet_01v8 units of 2 um by 1 um a side, in moderate
-inversion, on a 12.9 nA tail (pair bench of the sign-off run, tt). The core, which holds the pair and both dividers,
-is drawn in Magic, and every figure of section 4 is simulated with its
-extracted netlist in place.
+inversion, on a 13 nA tail (pair bench of the sign-off run, tt). The core, which
+holds the pair, the splitter and both dividers, is drawn in Magic, and every
+figure of section 4 is simulated with its extracted netlist in place.
 
 ## 2. Block diagram
 
 ```
- IN ----> INP  [ lpf_core: pfet pair -> DL, DR -> nfet SP dividers ] --OL--> [ lpf_pmir ] --+
-          INN <-------------------------------------------------+                |          |
-                                                                |             VINT <--------+
- IBIAS -> [ lpf_bias ] --TAIL--> pair tail                       |                |
-                       --IB----> [ lpf_buf ] <-------------------|-------- VINT --+-- [ lpf_cap ] -- VSS
-                                      |                          |
-                                      +------------> OUT --------+------> converter, 10 pF
- RANGE -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
+ IN ----> INP  [ lpf_core: pfet pair -> splitter -> DL, DR -> nfet SP dividers ] --OLC--> [ lpf_pmir ] --+
+          INN <---------------------------------------------------------------+   --VCR-->  cascodes,    |
+                                                                              |             mirror       |
+ IBIAS -> [ lpf_bias ] --TAIL--> pair tail, --VCN--> cascode gates             |                VINT <----+
+                       --IB----> [ lpf_buf ] <-------------------------------- | ------ VINT --+-- [ lpf_cap ]
+                                      |                                        |
+                                      +------------> OUT ----------------------+------> converter, 10 pF
+ RANGE, SLOW -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
+                            --SL, SR<---> splitter's switched units to DL, DR or the dumps
 ```
 
 ## 3. Pins
@@ -64,6 +78,15 @@ The top cell lpf_top has the pins below.
 | OUT   | analog out | 0.40 V to 0.70 V | drives 10 pF                          |
 | IBIAS | current in | 100 nA           | into the pin, sets every bias         |
 | RANGE | 1.8 V CMOS | 0 or 1           | 0 selects 10 Hz, 1 selects 100 Hz     |
+| SLOW  | 1.8 V CMOS | 0 or 1           | 1 selects 1 Hz and overrides RANGE    |
+
+The ranges follow from the two range pins as below.
+
+| SLOW | RANGE | Corner | Conducting columns | Splitter units on the divider |
+|------|-------|--------|--------------------|-------------------------------|
+| 0    | 0     | 10 Hz  | 4                  | 40 of 40                      |
+| 0    | 1     | 100 Hz | 39                 | 40 of 40                      |
+| 1    | x     | 1 Hz   | 4                  | 4 of 40                       |
 
 ## 4. Electrical characteristics
 
@@ -73,65 +96,89 @@ simulated from their xschem netlists, with estimated wire loads between
 blocks. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high
 resistors and capacitors, and ff at 1.98 V and 85 C with low ones. The fc rows
 also run at -40 C, 27 C and 85 C at every corner, and the offset sigma and the
-sampled ratio are taken over 30 fixed-seed mismatch samples at tt. The source
-column tags each figure: "extracted" is a transistor run with the extracted
-core, and "model" is the model of section 6, built in the same run.
+sampled ratios are taken over 30 fixed-seed mismatch samples at tt, and for the
+rows that name them at ss_cold, -40 C and ff_hot, 85 C. The source column tags
+each figure: "extracted" is a transistor run with the extracted core, and
+"model" is the model of section 6, built in the same run.
 
 | Parameter                                   | Limit          | Typical | Worst  | Worst at         | Unit  | Source    |
 |---------------------------------------------|----------------|---------|--------|------------------|-------|-----------|
-| Low-range corner, IN 0.40 to 0.70 V         | 6 to 16        | 9.72    | 7.20   | ss_cold, -40 C   | Hz    | extracted |
-|                                             |                |         | 11.37  | ff_hot, 27 C     | Hz    | extracted |
-| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 97.6    | 71.6   | ss_cold, -40 C   | Hz    | extracted |
-|                                             |                |         | 114.6  | ff_hot, 27 C     | Hz    | extracted |
-| High-to-low corner ratio                    | 9.5 to 10.5    | 10.04   | 9.94   | ss_cold, -40 C   |       | extracted |
-|                                             |                |         | 10.14  | ff_hot, 85 C     |       | extracted |
-| Corner ratio, 30 mismatch samples           | 9.5 to 10.5    |         | 9.71   | tt               |       | extracted |
-|                                             |                |         | 10.25  | tt               |       | extracted |
-| Offset sigma, low range                     | 5 (stretch 3)  | 3.10    |        | tt               | mV    | extracted |
-| Offset sigma, high range                    | 5 (stretch 3)  | 2.67    |        | tt               | mV    | extracted |
-| Systematic offset at 85 C (stretch)         | 2              | 1.51    | 1.90   | ff_hot, 85 C     | mV    | extracted |
-| THD, 300 mVpp at 20 Hz, high range          | 1              | 0.20    | 0.36   | ss_cold          | %     | extracted |
-| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.1    | 48.1   | ff_hot           | uVrms | extracted |
-| Supply current with IBIAS, either range     | 3              | 0.75    |        | tt               | uA    | extracted |
-| Settled track error, both ranges            | 5 tt, 10 all   | 1.30    | 2.31   | ff_hot           | mV    | extracted |
+| Low-range corner, IN 0.40 to 0.70 V         | 6 to 16        | 9.78    | 7.10   | ss_cold, -40 C   | Hz    | extracted |
+|                                             |                |         | 11.44  | ff_hot, 27 C     | Hz    | extracted |
+| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 97.8    | 70.3   | ss_cold, -40 C   | Hz    | extracted |
+|                                             |                |         | 114.9  | ff_hot, 27 C     | Hz    | extracted |
+| 1 Hz range corner, IN 0.40 to 0.70 V        | 0.6 to 1.6     | 0.978   | 0.710  | ss_cold, -40 C   | Hz    | extracted |
+|                                             |                |         | 1.143  | ff_hot, 27 C     | Hz    | extracted |
+| High-to-low corner ratio                    | 9.5 to 10.5    | 10.00   | 9.89   | ss_cold, -40 C   |       | extracted |
+|                                             |                |         | 10.15  | ff_hot, 85 C     |       | extracted |
+| Low-to-1 Hz corner ratio                    | 9.5 to 10.5    | 10.00   | 9.98   | ss_cold, 85 C    |       | extracted |
+|                                             |                |         | 10.28  | ff_hot, 85 C     |       | extracted |
+| High-to-low ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.83   | tt               |       | extracted |
+|                                             |                |         | 10.34  | ff_hot, 85 C     |       | extracted |
+| Low-to-1 Hz ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.77   | tt               |       | extracted |
+|                                             |                |         | 10.15  | tt               |       | extracted |
+| Offset sigma, low range                     | 5 (stretch 3)  | 2.12    |        | tt               | mV    | extracted |
+| Offset sigma, high range                    | 5 (stretch 3)  | 1.60    |        | tt               | mV    | extracted |
+| Offset sigma, 1 Hz range                    | 5              | 2.40    | 7.50   | ff_hot, 85 C     | mV    | extracted |
+| Systematic offset at 85 C (stretch)         | 2              | 0.22    | 0.27   | ff_hot, 85 C     | mV    | extracted |
+| Systematic offset at 85 C, 1 Hz (stretch)   | 2              | 0.95    | 1.27   | ff_hot, 85 C     | mV    | extracted |
+| THD, 300 mVpp at 20 Hz, high range          | 1              | 0.21    | 0.40   | ss_cold          | %     | extracted |
+| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.5    | 49.4   | ff_hot           | uVrms | extracted |
+| Output noise, 0.1 Hz to 1 kHz, 1 Hz range   | 80             | 43.7    | 69.1   | ff_hot           | uVrms | extracted |
+| Supply current with IBIAS, any range        | 3              | 0.75    |        | tt               | uA    | extracted |
+| Settled track error, low and high ranges    | 5 tt, 10 all   | 0.15    | 0.31   | ff_hot           | mV    | extracted |
+| Settled track error, 1 Hz range             | 5 tt, 10 all   | 0.35    | 1.48   | ff_hot           | mV    | extracted |
+| Range-change glitch, low and high ranges    | 1              | 0.61    | 0.95   | ss_cold          | mV    | extracted |
+| Supply rejection at 50 Hz, three ranges     | 60 minimum     | 67.6    | 66.6   | ff_hot           | dB    | extracted |
 | Buffer phase margin into 10 pF              | 45 minimum     | 71.5    | 68.5   | ff_hot           | deg   | extracted |
-| Filter loop phase margin                    | 45 minimum     | 87.4    | 87.0   | ff_hot           | deg   | extracted |
-| Pair inversion coefficient, IN 0.55 V       | 0.1 minimum    | 0.114   |        | tt               |       | extracted |
-| Gm at IN 0.70 V over Gm at 0.55 V           | 0.95 minimum   |         | 0.983  | ss_cold          |       | extracted |
-| Model corner against the transistors'       | 5              | 0.46    | 0.52   | ff_hot           | %     | model     |
-| Model noise against the noise deck          | 10             | 1.2     | 1.5    | ff_hot           | %     | model     |
-| Range-change glitch at OUT                  | none           | 3.92    | 3.92   | tt               | mV    | extracted |
+| Filter loop phase margin, low and high      | 45 minimum     | 86.8    | 86.3   | ff_hot           | deg   | extracted |
+| Filter loop phase margin, 1 Hz range        | 45 minimum     | 89.0    | 89.0   | tt               | deg   | extracted |
+| Pair inversion coefficient, IN 0.55 V       | 0.1 minimum    | 0.111   |        | tt               |       | extracted |
+| Gm at IN 0.70 V over Gm at 0.55 V           | 0.95 minimum   |         | 0.977  | ss_cold          |       | extracted |
+| Gm at IN 0.75 V over Gm at 0.55 V (stretch) | 0.95 minimum   |         | 0.883  | ss_cold          |       | extracted |
+| Model corner against the transistors'       | 5              | 0.63    | 0.69   | ff_hot           | %     | model     |
+| Model noise against the noise deck          | 10             | 0.29    | 0.57   | ff_hot           | %     | model     |
 
-The low-range offset sigma misses the 3 mV stretch figure, which gates
-nothing. A run of 300 fixed-seed samples at tt with the extracted core
-(`make mismatch`) gave offset sigmas of 2.69 mV and 2.29 mV and a corner
-ratio of 9.70 to 10.49 with a sigma of 1.3 %. The model rows are the larger
-error over both ranges and the input levels 0.40, 0.55 and 0.70 V, and the
-model's noise row is a row of the project's own. The glitch figure is printed
-by the func bench at each range change and is held to no limit.
+The 1 Hz range's offset sigma at ff_hot, 85 C misses its 5 mV row of the
+project's own and is listed as unmet, because the PMOS mirror's mismatch acts
+on about 30 pA of drain leakage there against a transconductance of 0.12 nS
+(design notes, section 6.10). At tt its sigma is 2.40 mV. The stretch row on
+Gm at 0.75 V, 50 mV above the span, is missed because the tail source leaves
+saturation there. The model rows are the larger error over the three ranges
+and the input levels 0.40, 0.55 and 0.70 V. The glitch is the larger excursion
+of OUT within 20 ms after each change between the low and high ranges, with IN
+held.
 
 ## 5. Power-up and settling
 
 The func bench of the sign-off run powers the filter up with a 1 ms supply
-ramp and steps IN through the span in both ranges. The table below gives the
-time from the start of the ramp until OUT stays within 1 mV of its settled
-value, and the settling of the 0.40 V to 0.70 V step in the high range, with
-the model's settling for both ranges beside it. The model's step starts from
-its steady state at one end of the span and is the slower of the rising and
-the falling step.
+ramp and steps IN through the span in the low and high ranges, and the
+func_slow bench steps IN through the span in the 1 Hz range from its operating
+point. The table below gives the time from the start of the ramp until OUT
+stays within 1 mV of its settled value, and the settling of the 0.40 V to
+0.70 V step in the high range, with the model's settling for every range
+beside it. The model's step starts from its steady state at one end of the
+span and is the slower of the rising and the falling step.
 
 | Figure                                      | tt     | ss_cold | ff_hot | Unit | Source    |
 |---------------------------------------------|--------|---------|--------|------|-----------|
-| Power-up to 1 mV, high range, IN 0.55 V     | 17.5   | 23.0    | 14.7   | ms   | extracted |
-| Full-span step to 1 mV, high range          | 12.07  | 16.04   | 10.20  | ms   | extracted |
-| Full-span step to 1 mV, high range          | 12.15  | 16.13   | 10.32  | ms   | model     |
-| Full-span step to 1 mV, low range           | 120.0  | 158.1   | 102.7  | ms   | model     |
+| Power-up to 1 mV, high range, IN 0.55 V     | 18.3   | 23.9    | 15.6   | ms   | extracted |
+| Full-span step to 1 mV, high range          | 12.22  | 16.39   | 10.46  | ms   | extracted |
+| Full-span step to 1 mV, high range          | 12.16  | 16.44   | 10.38  | ms   | model     |
+| Full-span step to 1 mV, low range           | 119.3  | 160.3   | 102.7  | ms   | model     |
+| Full-span step to 1 mV, 1 Hz range          | 1189   | 1605    | 1076   | ms   | model     |
 
 The func bench holds no full-span step in the low range, because its record
-would be ten times longer. A range change leaves OUT with a glitch of about
-4 mV that decays with the new range's time constant (section 7). The model
-has no charge injection, so it shows only the small step between the two
-ranges' offsets.
+would be ten times longer. A range change leaves OUT with a glitch of at most
+0.95 mV that decays with the new range's time constant (section 7). The model
+bench measures the charge that each range change injects at VINT, with VINT
+held, and the model adds it after each change. The table below compares the
+model's glitch with a 10 us-step run of the whole filter in the model bench.
+
+| Range change          | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors | Unit |
+|-----------------------|----------|----------------|---------------|---------------------|--------------|--------------------|------|
+| High to low, IN 0.70 V| 0.620    | 0.594          | 0.930         | 0.949               | 0.910        | 0.905              | mV   |
+| Low to high, IN 0.40 V| 0.541    | 0.548          | 0.340         | 0.354               | 0.847        | 0.857              | mV   |
 
 ## 6. Model of errors and noise
 
@@ -147,24 +194,31 @@ below gives its parameters at 0.55 V.
 
 | Parameter                       | tt       | ss_cold  | ff_hot   | Unit |
 |---------------------------------|----------|----------|----------|------|
-| Gm, low range                   | 1.238    | 1.047    | 1.273    | nS   |
-| Gm, high range                  | 12.04    | 10.18    | 12.39    | nS   |
-| g_o, low range                  | 2.48     | 2.69     | 3.32     | pS   |
-| Lag, low range                  | 286      | 324      | 211      | us   |
-| Lag, high range                 | 78       | 79       | 77       | us   |
-| C_INT with the loads on VINT    | 20.69    | 23.19    | 18.33    | pF   |
-| Model corner, low range         | 9.71     | 7.31     | 11.25    | Hz   |
-| Model corner, high range        | 97.24    | 72.54    | 113.69   | Hz   |
-| Systematic offset, low range    | 0.97     | 0.47     | 1.89     | mV   |
-| Model noise, 0.1 Hz to 1 kHz    | 44.66    | 41.82    | 48.86    | uVrms|
-| Model THD, 300 mVpp, 20 Hz, high| 0.200    | 0.361    | 0.129    | %    |
+| Gm, low range                   | 1.214    | 1.020    | 1.232    | nS   |
+| Gm, high range                  | 11.71    | 9.82     | 11.91    | nS   |
+| Gm, 1 Hz range                  | 0.1221   | 0.1023   | 0.1214   | nS   |
+| g_o, low range                  | 0.23     | 0.27     | 0.33     | pS   |
+| g_o, 1 Hz range                 | 0.054    | 0.057    | 0.170    | pS   |
+| Lag, low range                  | 374      | 380      | 265      | us   |
+| Lag, high range                 | 93       | 94       | 93       | us   |
+| Lag, 1 Hz range                 | 3022     | 3044     | 684      | us   |
+| C_INT with the loads on VINT    | 20.29    | 22.79    | 17.92    | pF   |
+| Model corner, low range         | 9.75     | 7.25     | 11.15    | Hz   |
+| Model corner, high range        | 97.12    | 71.52    | 112.67   | Hz   |
+| Model corner, 1 Hz range        | 0.976    | 0.725    | 1.085    | Hz   |
+| Systematic offset, low range    | 0.10     | 0.05     | 0.27     | mV   |
+| Systematic offset, 1 Hz range   | 0.28     | 0.16     | 1.27     | mV   |
+| Model noise, 0.1 Hz to 1 kHz    | 44.63    | 41.79    | 49.64    | uVrms|
+| Model THD, 300 mVpp, 20 Hz, high| 0.201    | 0.400    | 0.132    | %    |
 
-The model's corner lies within 0.52 % of the transistors' at every corner,
-range and input level, and its noise within 1.5 % of the noise deck. Its THD
-at 300 mVpp and 20 Hz is within 0.004 percentage points of the thd bench at
-each corner (0.199 %, 0.363 % and 0.126 % on transistors). The lag is measured as the phase of the OTA's
-current at the range's nominal corner, and leaving it out put the high
-corner 5 % low (design notes, section 5.1).
+The model's corner lies within 0.69 % of the transistors' at every corner,
+range and input level, and its noise within 0.57 % of the noise deck. Its THD
+at 300 mVpp and 20 Hz is within 0.008 percentage points of the thd bench at
+each corner (0.208 %, 0.396 % and 0.135 % on transistors). The lag is
+measured as the phase of the OTA's current at the range's nominal corner, and
+leaving it out put the high corner 5 % low (design notes, section 5.1). In the
+1 Hz range at 85 C the output conductance, from drain leakage, is a larger
+part of the transconductance than in the other ranges.
 
 The model also gives the records that the benches can't hold. They come from
 `make plots`, which rebuilds the model from the block data of the sign-off
@@ -173,16 +227,17 @@ parts.
 
 | Band, range              | Total | OTA through H | Buffer through 1 - H | Unit  |
 |--------------------------|-------|---------------|----------------------|-------|
-| 0.1 Hz to 1 kHz, low     | 44.66 | 26.83         | 35.70                | uVrms |
-| 10 mHz to 1 kHz, low     | 45.63 | 28.42         | 35.70                | uVrms |
-| 0.1 Hz to 1 kHz, high    | 39.61 | 26.55         | 29.40                | uVrms |
-| 10 mHz to 1 kHz, high    | 40.42 | 27.73         | 29.40                | uVrms |
+| 0.1 Hz to 1 kHz, low     | 44.63 | 26.66         | 35.79                | uVrms |
+| 10 mHz to 1 kHz, low     | 45.62 | 28.28         | 35.79                | uVrms |
+| 0.1 Hz to 1 kHz, high    | 39.92 | 26.75         | 29.63                | uVrms |
+| 10 mHz to 1 kHz, high    | 40.73 | 27.94         | 29.63                | uVrms |
 
 The THD of a sine about 0.55 V grows as the square of its amplitude, and
 reaches 0.18 % at 300 mVpp and 2 Hz in the low range and 0.20 % at 20 Hz in
-the high range. Above the corner most of the sine appears across the OTA's
-input and reaches its large-signal limit, so a 300 mVpp sine at five times the
-corner gives 1.7 % (low range, 5 Hz) and 1.9 % (high range, 50 Hz).
+the high range. Toward the corner more of the sine appears across the OTA's
+input and reaches its large-signal limit, so a 300 mVpp sine at half the
+corner gives 1.7 % (low range, 5 Hz) and 1.9 % (high range, 50 Hz), and at
+the corner 3.9 % (10 Hz) and 4.1 % (100 Hz).
 
 ## 7. Typical curves
 
@@ -190,7 +245,7 @@ The frequency response below is the ac bench's run at tt, 27 C with IN at
 0.55 V from the sign-off run (extracted core), with the model's response
 dashed.
 
-![Frequency response of both ranges](ac_response.png)
+![Frequency response of the three ranges](ac_response.png)
 
 The output noise density of the low range is shown below, from the noise bench
 (extracted core) and from the model with its two parts. Below fc it is the
@@ -204,7 +259,8 @@ frequency at 300 mVpp, is shown below.
 
 ![THD against amplitude and frequency, model](thd_model.png)
 
-The range changes of the func bench at tt are shown below, OUT less IN, from
+The changes between the low and high ranges of the func bench at tt are shown
+below, OUT less IN, from
 the extracted core and from the model driven by the same input and range.
 
 ![Range change, model against transistors](range_change.png)
@@ -215,12 +271,13 @@ run.
 ## 8. Input pair inversion level
 
 The input pair is in moderate inversion. Each side is ten pfet_01v8 units of
-W = 2 um and L = 1 um at 6.4 nA, with its n-well on TAIL. The pair bench of
+W = 2 um and L = 1 um at 6.5 nA, with its n-well on TAIL. The pair bench of
 the sign-off run (extracted core, tt, 27 C) finds the specific current where
 the pair's gm/ID falls to 0.618 of its plateau at a hundredth of the current,
-and gives an inversion coefficient of 0.114. At ss, 1.62 V and -40 C with IN at
-0.70 V the tail source keeps 85 mV, and the core's transconductance there is
-0.983 of its value at 0.55 V (droop bench, extracted core). Units of 1 um
+and gives an inversion coefficient of 0.111. At ss, 1.62 V and -40 C with IN at
+0.70 V the tail source keeps about 84 mV (droop bench, schematic), and the
+core's transconductance there is 0.977 of its value at 0.55 V (droop bench,
+extracted core). Units of 1 um
 length reach this inversion level with less V_SG at the cold corner than
 longer units of equal W/L, which is what leaves the tail saturated.
 
@@ -231,26 +288,26 @@ size is written beside the device in its schematic.
 
 | Block    | Devices                                                                                   |
 |----------|-------------------------------------------------------------------------------------------|
-| lpf_core | pair 2 x 10 pfet_01v8 2/1; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4 |
-| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks                                                      |
-| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode pfet_01v8 80/4, tail source 98/4           |
-| lpf_rsw  | 32 MOS: input inverters, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 switches |
+| lpf_core | pair 2 x 10 pfet_01v8 2/1; splitter 2 x 40 pfet_01v8 2/8; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4 |
+| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks; cascodes 2 x 16 nfet_01v8 0.5/4; 5 um x 5 um MIM from GXR to VCR |
+| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode 40 and tail source 49 pfet_01v8 2/4; cascode bias 9 pfet_01v8 2/4 into one nfet_01v8 0.5/4 |
+| lpf_rsw  | input gates with SLOW over RANGE, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 gate-line switches, 0.42/4 splitter switches, 2 x 14 nfet_01v8 36/4 dump diodes |
 | lpf_cap  | 16 cap_mim_m3_1 of 25 um x 25 um, 20 pF                                                  |
 | lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4, 10-unit output stage, 1.5 pF Miller MIM         |
 
 The drawn core (lpf_core.area_um2 from `signoff run signoff/lpf_core.toml`) is
-32,554 um2, 322.8 um by 100.9 um, with the pair row above the divider rows.
-The other blocks are not drawn. The table below gives the area of the whole
-filter as the drawn core plus the gate and MIM area of the other blocks, from
-`make area`. It is an estimate and a lower bound, because it counts no
-spacing, wells or routing for those blocks.
+53,368 um2, 327.6 um by 163.0 um, with the pair and splitter rows above the
+divider rows. The other blocks are not drawn. The table below gives the area
+of the whole filter as the drawn core plus the gate and MIM area of the other
+blocks, from `make area`. It is an estimate and a lower bound, because it
+counts no spacing, wells or routing for those blocks.
 
 | Part                                      | Area   | Unit | Source                  |
 |-------------------------------------------|--------|------|-------------------------|
-| lpf_core, drawn                           | 32,554 | um2  | extracted layout        |
-| MOS gate area of bias, mirror, switch, buffer | 1,716  | um2  | schematic, estimate |
-| MIM of lpf_cap and the buffer's Miller capacitor | 10,729 | um2 | schematic, estimate |
-| Whole filter                              | 44,999 | um2  | estimate                |
+| lpf_core, drawn                           | 53,368 | um2  | extracted layout        |
+| MOS gate area of bias, mirror, switch, buffer | 5,895  | um2  | schematic, estimate |
+| MIM of lpf_cap, the buffer's Miller capacitor and the mirror's charge return | 10,754 | um2 | schematic, estimate |
+| Whole filter                              | 70,017 | um2  | estimate                |
 
 The picture below is made by `make layout-png`.
 
