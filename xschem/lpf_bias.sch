@@ -53,8 +53,8 @@ C {lab_pin.sym} 320 -150 0 1 {name=l20 lab=VDD}
 T {cascode bias, nine 2/4 units from PB, 2.2 nA
 into one divider unit, 0.5/4, as a diode.
 The cascodes run 16 units at 0.5 nA in the high range,
-so their sources sit nUT ln 65, about 0.14 V, below VCN there,
-and 0.22 V in the low range, 0.29 V in the 1 Hz range (tt)} 600 -240 0 0 0.3 0.3 {}
+so their sources sit n UT ln 65, about 0.14 V, above VSS there,
+and about 0.20 V in the low range (tt)} 600 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MP3[8:0] L=4 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 580 -150 0 0 {name=l22 lab=PB}
