@@ -238,11 +238,13 @@ that covers it. The self-check's findings are kept with the self-check.
      - The sampled ratio was run at tt alone, and at ff_hot, 85 C its mean
        sat 3.4 sigma below 10.5.
      - real risk on the ratio row
-     - The ratio is sampled at every corner at its worst temperature. The
-       splitter's lag and the cascodes moved the ratio's mean at ff_hot, 85 C
-       and the spread over the corners is centred with 39 against 4 columns.
+     - The ratio is sampled at every corner at its worst temperature, and
+       every sample holds. The margin was not widened: the means are 9.91 at
+       ss_cold, -40 C and 10.17 at ff_hot, 85 C, about 3 sigma from the
+       window, and one column moves the ratio by 2.6 %, more than the spread
+       to be centred.
      - fc_ratio_sampled, fc_ratio_sampled_cold and fc_ratio_sampled_hot;
-       `make mismatch` with 300 samples at tt, ss_cold and ff_hot
+       `make mismatch` (300 samples a corner); design notes 6.11
    * - R19
      - A range change left about 4 mV at OUT that decays with the new range's
        time constant.

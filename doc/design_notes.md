@@ -718,3 +718,34 @@ The row stays unmet with 7.50 mV as the kept design's figure. Meeting both
 rows needs the leakage kept out of the mirror, for example idle columns that
 leak less than today's 0.72 pA each at 85 C, or a mirror whose mismatch does
 not grow as its gate charge falls.
+
+### 6.11 Sampled ratio at every corner
+
+The high-to-low ratio is now sampled at each corner at the temperature where
+its spread over the corners is worst, -40 C at ss_cold and 85 C at ff_hot.
+The table below gives the 30 fixed-seed samples of the sign-off run (the
+ss_cold column from `signoff sim signoff/lpf.toml ac --corner ss_cold --at
+temp=-40 --samples 30`, after the shunt change below), each sample's three
+input levels taken together.
+
+| Figure                 | tt, 27 C | ss_cold, -40 C | ff_hot, 85 C |
+|------------------------|----------|----------------|--------------|
+| fc_ratio mean          | 10.015   | 9.906          | 10.166       |
+| fc_ratio sigma         | 0.111    | 0.136          | 0.096        |
+| fc_ratio least         | 9.834    | 9.703          | 10.008       |
+| fc_ratio greatest      | 10.212   | 10.150         | 10.338       |
+| Margin to the window   | 4.4 sigma| 3.0 sigma      | 3.5 sigma    |
+
+The splitter's lag at the pair's drains and the cascodes' lag raise the high
+range's corner a little more than the low range's, so the ff_hot mean moved
+from 10.10 to 10.17 while ss_cold sits at 9.91. A column more or less moves
+the ratio by 2.6 %, more than the spread to be centred, so the 39 columns were
+kept, and the margin to 9.5 and 10.5 was not widened beyond about 3 sigma at
+the extreme corners.
+
+One ss_cold sample first had no operating point in the 1 Hz range: Newton,
+gmin and source stepping all failed, and the fallback transient ended with
+VINT at 14 mV, so post_op.py failed the run. A 1.5 s transient from the same
+state settled to the input level, and with the node shunt at 1e14 Ohm instead
+of 1e15 Ohm Newton found the point directly. The shunt adds at most 20 fA to
+a node.
