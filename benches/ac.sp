@@ -36,6 +36,12 @@ cload  out    0    10p
 * operating point without ngspice's transient fallback, which can't settle it.
 .nodeset v(xdut.vint)={inlev*10m} v(out)={inlev*10m}
 
+* 1e14 Ohm from every node to ground, ten times the configuration's shunt,
+* because one mismatch sample at ss_cold, -40 C had no operating point in the
+* 1 Hz range with 1e15 Ohm and fell back to the unsettled transient. It adds
+* at most 20 fA to a node, about 0.05 mV at VINT in the 1 Hz range.
+.option rshunt=1e14
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -748,4 +748,6 @@ gmin and source stepping all failed, and the fallback transient ended with
 VINT at 14 mV, so post_op.py failed the run. A 1.5 s transient from the same
 state settled to the input level, and with the node shunt at 1e14 Ohm instead
 of 1e15 Ohm Newton found the point directly. The shunt adds at most 20 fA to
-a node.
+a node. Set for the whole configuration, it moved the pair bench's inversion
+coefficient from 0.111 to 0.077 (tt), because that bench reads gm/ID down to
+pA currents, so the 1e14 Ohm shunt is set in the ac deck alone.
