@@ -751,3 +751,11 @@ of 1e15 Ohm Newton found the point directly. The shunt adds at most 20 fA to
 a node. Set for the whole configuration, it moved the pair bench's inversion
 coefficient from 0.111 to 0.077 (tt), because that bench reads gm/ID down to
 pA currents, so the 1e14 Ohm shunt is set in the ac deck alone.
+
+`make mismatch` now runs 300 samples at each corner at its sampled rows'
+temperature. Its run for this design was not completed. On the extracted
+core each ac sample takes about 75 s with eight runs in parallel, so 300
+samples need about 47 minutes a corner. The run at ss_cold, -40 C was
+stopped after the offset bench's 300 samples and 39 of the ac bench's, and
+ff_hot was not started, so the 300-sample figures of section 4.2 still
+describe the design before the third range.
