@@ -4,6 +4,7 @@
 
 CELLS      := lpf_bias lpf_core lpf_pmir lpf_rsw lpf_cap lpf_buf
 PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
