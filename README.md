@@ -65,7 +65,7 @@ over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 | High-range corner                     | 60 to 160     | 97.8     | 70.3  | Hz    | met, extracted core   |
 | 1 Hz range corner                     | 0.6 to 1.6    | 0.978    | 0.710 | Hz    | met, extracted core   |
 | High-to-low corner ratio              | 9.5 to 10.5   | 10.00    | 9.89, 10.15 |  | met, extracted core   |
-| Low-to-1 Hz corner ratio              | 9.5 to 10.5   | 10.00    | 10.28 |       | met, extracted core   |
+| Low-to-1 Hz corner ratio              | 9.5 to 10.5   | 10.00    | 10.27 |       | met, extracted core   |
 | High-to-low ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.83, 10.21 | | met, extracted core  |
 | High-to-low ratio, 30 samples, ss_cold at -40 C | 9.5 to 10.5 |   | 9.70, 10.15 | | met, extracted core |
 | High-to-low ratio, 30 samples, ff_hot at 85 C | 9.5 to 10.5 |     | 10.01, 10.34 | | met, extracted core |
@@ -89,7 +89,7 @@ over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 | Filter loop phase margin, 1 Hz range  | 45 minimum    | 89.0     | 89.0  | deg   | met, extracted core   |
 | Pair inversion coefficient            | 0.1 minimum   | 0.111    |       |       | met, extracted core   |
 | Gm at IN 0.70 V over 0.55 V, ss_cold  | 0.95 minimum  |          | 0.977 |       | met, extracted core   |
-| Model corner against transistors      | 5             | 0.63     | 0.69  | %     | met, model            |
+| Model corner against transistors      | 5             | 0.59     | 0.66  | %     | met, model            |
 | Model noise against the noise deck    | 10            | 0.29     | 0.57  | %     | met, model            |
 | Stretch: offset sigma, low range      | 3             | 2.12     |       | mV    | met, extracted core   |
 | Stretch: offset sigma, high range     | 3             | 1.60     |       | mV    | met, extracted core   |
@@ -118,7 +118,7 @@ that the model bench makes at each corner of the sign-off run: the OTA's
 transfer at three input levels in each range, its output conductance, offset
 current and lag, the integrating capacitance with its loads, the noise
 densities of the OTA and the buffer, and the charge that a range change
-injects at VINT. Its corner lies within 0.69 % of the transistors' at every
+injects at VINT. Its corner lies within 0.66 % of the transistors' at every
 corner and range, its range-change glitch within 4.5 % of a fine-step run of
 the whole filter, and it gives the long records (noise to 10 mHz, THD against
 amplitude and frequency, settling and the range change) that the benches

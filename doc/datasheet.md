@@ -111,8 +111,8 @@ each figure: "extracted" is a transistor run with the extracted core, and
 |                                             |                |         | 1.143  | ff_hot, 27 C     | Hz    | extracted |
 | High-to-low corner ratio                    | 9.5 to 10.5    | 10.00   | 9.89   | ss_cold, -40 C   |       | extracted |
 |                                             |                |         | 10.15  | ff_hot, 85 C     |       | extracted |
-| Low-to-1 Hz corner ratio                    | 9.5 to 10.5    | 10.00   | 9.98   | ss_cold, 85 C    |       | extracted |
-|                                             |                |         | 10.28  | ff_hot, 85 C     |       | extracted |
+| Low-to-1 Hz corner ratio                    | 9.5 to 10.5    | 10.00   | 9.97   | ss_cold, 85 C    |       | extracted |
+|                                             |                |         | 10.27  | ff_hot, 85 C     |       | extracted |
 | High-to-low ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.83   | tt               |       | extracted |
 |                                             |                |         | 10.34  | ff_hot, 85 C     |       | extracted |
 | Low-to-1 Hz ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.77   | tt               |       | extracted |
@@ -136,7 +136,7 @@ each figure: "extracted" is a transistor run with the extracted core, and
 | Pair inversion coefficient, IN 0.55 V       | 0.1 minimum    | 0.111   |        | tt               |       | extracted |
 | Gm at IN 0.70 V over Gm at 0.55 V           | 0.95 minimum   |         | 0.977  | ss_cold          |       | extracted |
 | Gm at IN 0.75 V over Gm at 0.55 V (stretch) | 0.95 minimum   |         | 0.883  | ss_cold          |       | extracted |
-| Model corner against the transistors'       | 5              | 0.63    | 0.69   | ff_hot           | %     | model     |
+| Model corner against the transistors'       | 5              | 0.59    | 0.66   | ff_hot           | %     | model     |
 | Model noise against the noise deck          | 10             | 0.29    | 0.57   | ff_hot           | %     | model     |
 
 The 1 Hz range's offset sigma at ff_hot, 85 C misses its 5 mV row of the
@@ -211,7 +211,7 @@ below gives its parameters at 0.55 V.
 | Model noise, 0.1 Hz to 1 kHz    | 44.63    | 41.79    | 49.64    | uVrms|
 | Model THD, 300 mVpp, 20 Hz, high| 0.201    | 0.400    | 0.132    | %    |
 
-The model's corner lies within 0.69 % of the transistors' at every corner,
+The model's corner lies within 0.66 % of the transistors' at every corner,
 range and input level, and its noise within 0.57 % of the noise deck. Its THD
 at 300 mVpp and 20 Hz is within 0.008 percentage points of the thd bench at
 each corner (0.208 %, 0.396 % and 0.135 % on transistors). The lag is
