@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=TAIL}
 
 T {current splitter, 40 pfet 2/8 units a side in the pair's n-well
 gates on VSS hold the pair drains PL, PR near 0.8 V
-four units always feed DL or DR, 64 um2 of gate for 1 % of offset
+four units always feed DL or DR, 64 um2 of gate for about 1 mV of offset
 the other 36 reach DL or DR through lpf_rsw, or its dump in the 1 Hz range
 L=8 keeps the split within 0.1 % for the dump's voltage} 700 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MSFL[3:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
