@@ -149,27 +149,86 @@ def test_noise_band_outside_data(tmp_path):
 # post_func.py
 # ---------------------------------------------------------------------------
 
-def func_record(tau_up, tau_step):
-    time = np.linspace(0, 0.535, 535001)
-    out = 0.55 * (1 - np.exp(-time / tau_up))
-    after = time >= 85e-3
-    out[after] = 0.70 - (0.70 - out[after][0]) * np.exp(-(time[after] - 85e-3) / tau_step)
-    return time, out
+# input steps and range edges of the func deck in s
+FUNC_STEPS   = ((55.1e-3, 0.40), (85.1e-3, 0.70), (355.1e-3, 0.55), (595.1e-3, 0.40))
+FUNC_EDGES   = (115e-3, 835e-3)
+FUNC_OFFSET  = 0.3e-3
 
 
-def test_func(tmp_path):
-    time, out = func_record(2e-3, 1.6e-3)
-    write_table(tmp_path / "func.dat", {"time": time, "v(out)": out, "v(in)": out})
-    result, figures = post("post_func.py", tmp_path)
+def func_record(tau_up=2e-3, tau_high=1.6e-3, tau_low=16e-3, glitches=(0.0, 0.0),
+                tail=None):
+    """OUT and IN of the func deck: first-order ranges, a fixed offset and decaying glitches."""
+    time = np.linspace(0, 0.865, 86501)
+    source = np.full(time.size, 0.55)
+    for start, level in FUNC_STEPS:
+        source[time > start] = level
+    tau = np.where((time > FUNC_EDGES[0]) & (time <= FUNC_EDGES[1]), tau_low, tau_high)
+    tau[time <= FUNC_STEPS[0][0]] = tau_up
+    out = np.empty(time.size)
+    out[0] = 0.0
+    for k in range(1, time.size):
+        target = source[k] + FUNC_OFFSET
+        out[k] = target - (target - out[k - 1]) * np.exp(-(time[k] - time[k - 1]) / tau[k])
+    for edge, size in zip(FUNC_EDGES, glitches):
+        after = time >= edge
+        out[after] += size * np.exp(-(time[after] - edge) / (tau_low if edge == FUNC_EDGES[0] else tau_high))
+    if tail is not None:
+        start, size, tau_tail = tail
+        after = time >= start
+        out[after] += size * np.exp(-(time[after] - start) / tau_tail)
+    return time, out, source
+
+
+def func_figures(tmp_path, **record):
+    time, out, source = func_record(**record)
+    write_table(tmp_path / "func.dat", {"time": time, "v(out)": out, "v(in)": source})
+    return post("post_func.py", tmp_path)
+
+
+@pytest.mark.parametrize("glitches, expected", [((0.8e-3, -0.5e-3), (0.8, 0.5)),
+                                                ((-0.5e-3, 0.8e-3), (0.5, 0.8))])
+def test_func(tmp_path, glitches, expected):
+    result, figures = func_figures(tmp_path, glitches=glitches)
     assert result.returncode == 0, result.stderr
-    assert figures == [("powerup_ms", pytest.approx(2 * np.log(550), rel=1e-3)),
-                       ("span_settle_high_ms", pytest.approx(1.6 * np.log(150), rel=1e-3))]
+    names = [name for name, _ in figures]
+    assert names == ["track_err_mv"] * 7 + ["glitch_mv"] * 2 + ["powerup_ms", "span_settle_high_ms"]
+    for _, value in figures[:7]:
+        assert value == pytest.approx(1e3 * FUNC_OFFSET, abs=2e-3)
+    assert [value for _, value in figures[7:9]] == [pytest.approx(size, rel=1e-2) for size in expected]
+    assert figures[9][1] == pytest.approx(2 * np.log(550), rel=2e-3)
+    assert figures[10][1] == pytest.approx(0.1 + 1.6 * np.log(300), rel=2e-3)
 
 
 def test_func_unsettled(tmp_path):
-    time, out = func_record(20e-3, 1.6e-3)
-    write_table(tmp_path / "func.dat", {"time": time, "v(out)": out, "v(in)": out})
+    result, figures = func_figures(tmp_path, tau_up=20e-3)
+    assert result.returncode != 0
+    assert figures == []
+    assert "high_055" in result.stderr
+
+
+def test_func_low_range_tail(tmp_path):
+    result, figures = func_figures(tmp_path, tau_low=40e-3)
+    assert result.returncode != 0
+    assert figures == []
+    assert "low_055" in result.stderr
+
+
+def test_func_moving_before_change(tmp_path):
+    result, figures = func_figures(tmp_path, tail=(0.80, 1e-3, 25e-3))
+    assert result.returncode != 0
+    assert figures == []
+    assert "low_040" in result.stderr
+
+
+def test_func_missing(tmp_path):
     result, figures = post("post_func.py", tmp_path)
     assert result.returncode != 0
     assert figures == []
-    assert "powerup_ms" in result.stderr
+    assert "func.dat" in result.stderr
+
+
+def test_func_garbled(tmp_path):
+    (tmp_path / "func.dat").write_text(" time v(out) v(in)\n 0.0 0.5\n")
+    result, figures = post("post_func.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == []
