@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lpf import model, post, wrdata
+from lpf import blocks, fit, model, post, records, wrdata
 from lpf.corner import CornerError, corner_frequency
 from lpf.noise import NoiseError, integrated_noise
 
@@ -143,9 +143,9 @@ def transistor_glitches(folder):
         path = folder / f"range_{source}_{target}_{level}.dat"
         data = wrdata.read(path, ("time", "vout", "vrange"))
         try:
-            edge = model.pin_edge(data["time"], data["vrange"])
-            glitches[source, target] = model.glitch(data["time"], data["vout"], edge)
-        except model.ModelError as error:
+            edge = fit.pin_edge(data["time"], data["vrange"])
+            glitches[source, target] = records.glitch(data["time"], data["vout"], edge)
+        except fit.ModelError as error:
             raise post.PostError(f"{path}: {error}") from None
     return glitches
 
@@ -170,7 +170,7 @@ def slow_visit_glitch(filter_model):
 
 def measure(folder):
     run_decks(folder)
-    filter_model = model.read_blocks(folder, RANGES, LEVELS, CHANGES)
+    filter_model = blocks.read_blocks(folder, RANGES, LEVELS, CHANGES)
     corners = transistor_corners(folder)
     figures = []
 
@@ -207,7 +207,7 @@ def measure(folder):
     modelled, errors = [], []
     for source, target, _ in FUNC_CHANGES:
         change = filter_model.changes[source, target]
-        modelled.append(model.range_change_glitch(filter_model, source, target)[0])
+        modelled.append(records.range_change_glitch(filter_model, source, target)[0])
         errors.append(100 * abs(modelled[-1] / transistors[source, target] - 1))
         name = f"{source}_{target}"
         figures += [(f"glitch_charge_{name}_fcoulomb", change.total * 1e15),
@@ -223,10 +223,10 @@ def measure(folder):
     figures.append(("model_glitch_slow_mv", slow_visit_glitch(filter_model) * 1e3))
 
     # large signal
-    figures.append(("model_thd_pct", model.thd_percent(filter_model, "high", *THD_POINT)))
+    figures.append(("model_thd_pct", records.thd_percent(filter_model, "high", *THD_POINT)))
     for band in RANGES:
-        rising = model.settling_time(filter_model, band, *SPAN, tolerance=SETTLE_TOL)
-        falling = model.settling_time(filter_model, band, *reversed(SPAN), tolerance=SETTLE_TOL)
+        rising = records.settling_time(filter_model, band, *SPAN, tolerance=SETTLE_TOL)
+        falling = records.settling_time(filter_model, band, *reversed(SPAN), tolerance=SETTLE_TOL)
         figures.append((f"model_settle_{band}_ms", max(rising, falling) * 1e3))
 
     for name, value in figures:
