@@ -5,9 +5,11 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -25,9 +27,21 @@ from lpf.noise import NoiseError, integrated_noise
 # Runs
 # ---------------------------------------------------------------------------
 
-BLOCK_DECKS   = ("benches/model/ota.sp", "benches/model/small.sp", "benches/model/noise.sp",
-                 "benches/model/glitch.sp")
-FILTER_DECKS  = ("benches/ac.sp", "benches/noise.sp", "benches/model/range.sp")
+# Every run is one ngspice process in a folder of its own, and the runs are
+# listed longest first. The OTA deck runs one range a process, because whole
+# it took longer than any other deck.
+# name, deck, block init, ranges
+RUNS          = (("model_glitch",    "benches/model/glitch.sp", True,  None),
+                 ("model_small",     "benches/model/small.sp",  True,  None),
+                 ("benches_ac",      "benches/ac.sp",           False, None),
+                 ("model_ota_high",  "benches/model/ota.sp",    True,  "high"),
+                 ("model_ota_slow",  "benches/model/ota.sp",    True,  "slow"),
+                 ("model_ota_low",   "benches/model/ota.sp",    True,  "low"),
+                 ("model_noise",     "benches/model/noise.sp",  True,  None),
+                 ("model_range",     "benches/model/range.sp",  False, None),
+                 ("benches_noise",   "benches/noise.sp",        False, None))
+WORKERS       = 7
+FAIL_MARKERS  = ("Error:", "ERROR", "simulation(s) aborted", "Timestep too small")
 
 LEVELS        = ("040", "055", "070")
 RANGES        = ("low", "high", "slow")
@@ -66,37 +80,58 @@ def block_init(folder):
     return target
 
 
-def prepare(deck, folder, header, netlist):
-    """Copy a deck into the run folder with the corner's header and cells."""
+def prepare(deck, folder, header, netlist, ranges=None):
+    """Copy a deck into the run folder with the corner's header and cells.
+
+    With ranges given, the deck's 'set ranges' line is set to them.
+    """
     source = ROOT / deck
     lines = source.read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
+    found = 0
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
             line = f".include {(source.parent / words[1]).resolve()}"
+        if ranges is not None and words[:2] == ["set", "ranges"]:
+            line = f"set ranges = ( {ranges} )"
+            found += 1
         out.append(line)
+    if ranges is not None and found != 1:
+        raise post.PostError(f"{deck}: {found} 'set ranges' lines, one is needed")
     target = folder / f"{source.parent.name}_{source.name}"
     target.write_text("\n".join(out) + "\n")
     return target
 
 
-def simulate(deck, folder, init=None):
+def simulate(name, deck, init=None):
     start = time.monotonic()
     log = deck.with_suffix(".log")
     environment = dict(os.environ)
     if init is not None:
         environment["SPICE_USERINIT_DIR"] = str(init)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
                                 stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
-        raise post.PostError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+        raise post.PostError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     text = log.read_text()
-    for marker in ("Error:", "ERROR", "simulation(s) aborted", "Timestep too small"):
+    for marker in FAIL_MARKERS:
         if marker in text:
-            raise post.PostError(f"{deck.name}: '{marker}' in {log}")
-    print(f"{deck.name}: {time.monotonic() - start:.1f} s", file=sys.stderr)
+            raise post.PostError(f"{name}: '{marker}' in {log}")
+    print(f"{name}: {time.monotonic() - start:.1f} s", file=sys.stderr)
+
+
+def gather(folder, names):
+    """Move every run's data files up into folder, where the model reads them."""
+    owners = {}
+    for name in names:
+        for path in sorted((folder / name).glob("*.dat")):
+            if path.name in owners:
+                raise post.PostError(f"{path.name} written by both {owners[path.name]} "
+                                     f"and {name}")
+            owners[path.name] = name
+            path.replace(folder / path.name)
 
 
 def run_decks(folder):
@@ -105,10 +140,31 @@ def run_decks(folder):
     if not header or not netlist:
         raise post.PostError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     init = block_init(folder)
-    for deck in BLOCK_DECKS:
-        simulate(prepare(deck, folder, header, netlist), folder, init)
-    for deck in FILTER_DECKS:
-        simulate(prepare(deck, folder, header, netlist), folder)
+
+    # run folders
+    runs = {}
+    for name, deck, block_deck, ranges in RUNS:
+        run_folder = folder / name
+        if run_folder.exists():
+            shutil.rmtree(run_folder)
+        run_folder.mkdir()
+        runs[name] = (prepare(deck, run_folder, header, netlist, ranges),
+                      init if block_deck else None)
+
+    # Every run is left to finish, so that one failure cannot hide another.
+    start = time.monotonic()
+    failures = []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(simulate, name, *runs[name]) for name in runs]
+        for future in as_completed(futures):
+            try:
+                future.result()
+            except post.PostError as error:
+                failures.append(str(error))
+    print(f"all runs: {time.monotonic() - start:.1f} s", file=sys.stderr)
+    if failures:
+        raise post.PostError("; ".join(sorted(failures)))
+    gather(folder, runs)
 
 
 # ---------------------------------------------------------------------------

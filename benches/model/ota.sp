@@ -54,10 +54,20 @@ set wr_singlescale
 set wr_vecnames
 
 * RANGE and SLOW of the low, high and slow ranges
-let k = 0
-foreach rname low high slow
-  let rs = k eq 1
-  let ss = k eq 2
+let rsel_low  = 0
+let ssel_low  = 0
+let rsel_high = 1
+let ssel_high = 0
+let rsel_slow = 0
+let ssel_slow = 1
+
+* The model bench runs each range in an ngspice run of its own, and sets
+* this list to that range in its copy of the deck.
+set ranges = ( low high slow )
+
+foreach rname $ranges
+  let rs = rsel_{$rname}
+  let ss = ssel_{$rname}
   foreach lev 040 055 070
     let level = $lev / 100
     alterparam rsel = $&rs
@@ -79,7 +89,6 @@ foreach rname low high slow
     let iout = i(vint)
     wrdata gout_{$rname}_{$lev}.dat vint iout
   end
-  let k = k + 1
 end
 .endc
 
