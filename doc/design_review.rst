@@ -141,7 +141,7 @@ and the run that covers it.
        white plus flicker. The model keeps g_o and one offset current I_0 at
        VINT at each level, and the OTA's transfer at each level.
      - row model_noise (the model bench's noise against the noise deck run in
-       the same folder, at most 10 %); model_fc at IN of 0.40, 0.55 and 0.70 V
+       the same bench, at most 10 %); model_fc at IN of 0.40, 0.55 and 0.70 V
 
 2. Findings after the first cut
 ===============================

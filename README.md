@@ -113,7 +113,8 @@ made by `make layout-png`.
 
 ![Drawn core](doc/layout.png)
 
-A Python model of the loop (lpf/model.py) takes its parameters from block runs
+A Python model of the loop (lpf/model.py, with lpf/fit.py, lpf/blocks.py and
+lpf/records.py) takes its parameters from block runs
 that the model bench makes at each corner of the sign-off run: the OTA's
 transfer at three input levels in each range, its output conductance, offset
 current and lag, the integrating capacitance with its loads, the noise

@@ -189,7 +189,8 @@ The model (lpf/model.py) solves the loop's equation in time and frequency,
 where I_OTA is the OTA's measured transfer with a first-order lag, V_id is
 IN - V_INT and V_cm is V_INT. The model bench (bench model of the sign-off
 run) measures every parameter at the corner being judged, with the extracted
-core, and runs the filter's ac and noise decks in the same folder. The table
+core, and runs the filter's ac and noise decks at the same corner in the
+same sign-off run. The table
 below gives its parameters at 0.55 V.
 
 | Parameter                       | tt       | ss_cold  | ff_hot   | Unit |

@@ -402,22 +402,24 @@ offset sigma a little above the 300-sample figure in both ranges.
 
 ## 5. Model of errors and noise
 
-The model (lpf/model.py) solves C_INT dV_INT/dt = I_OTA(V_id, V_cm) + I_0 -
+The model (lpf/model.py, with its block fits in lpf/fit.py, the reading of
+the block runs in lpf/blocks.py and the long records in lpf/records.py) solves C_INT dV_INT/dt = I_OTA(V_id, V_cm) + I_0 -
 g_o V_INT with V_OUT = V_INT. The model bench (benches/model_bench.py, bench
 model of signoff/lpf.toml) measures every parameter at the corner being
 judged, through the corner's header and netlists with the extracted core:
 
 | Parameter             | Block run                                                                         |
 |-----------------------|-----------------------------------------------------------------------------------|
-| I_OTA(V_id, V_cm)     | DC sweep of INP, 51 sinh-spaced points over 300 mV either side, VINT and INN at the level, each range at 0.40, 0.55 and 0.70 V |
+| I_OTA(V_id, V_cm)     | 2 s transient ramp of INP, sinh-spaced over 300 mV either side (section 5.4), VINT and INN at the level, each range at 0.40, 0.55 and 0.70 V |
 | g_o, I_0              | DC sweep of VINT 50 mV either side of the level, INP and INN at the level         |
 | C_INT                 | imaginary part of VINT's admittance at 10 Hz or 100 Hz, every load on the node    |
 | lag                   | phase of the current into VINT held, driven from INP, at 10 Hz or 100 Hz          |
 | OTA noise             | current into VINT held, referred to INP, fitted as white plus flicker             |
 | buffer noise          | OUT referred to VINT, fitted as white plus flicker                                |
 
-The same folder runs the ac and noise decks of the whole filter, so every
-comparison below is made at one corner in one run.
+The same bench runs the ac and noise decks of the whole filter, each in a
+folder of its own beside the block decks, so every comparison below is made
+at one corner in one run.
 
 ### 5.1 High-range model corner 5 % low
 
