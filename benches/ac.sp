@@ -56,7 +56,6 @@ foreach rname low high slow
     alterparam ssel = $&ss
     alterparam inlev = $lev
     reset
-    op
     ac dec 40 1m 10k
     let g = mag(v(out)/v(insrc))
     wrdata ac_{$rname}_{$lev}.dat g
