@@ -14,6 +14,7 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=OLC}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VCR}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VINT}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=GXR}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=SLOW_BUF}
 
 T {diode stack on OL, four 2/8 units in series
 long stack for DIBL and matching at 53 pA (low range, tt)} 0 -380 0 0 0.3 0.3 {}
@@ -53,3 +54,15 @@ with a similar lag} 600 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 80 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 50 0 1 {name=l17 lab=VCR}
 C {lab_pin.sym} 600 110 0 1 {name=l18 lab=GXR}
+
+T {SLOW charge, two 2 x 2 um MIM in series, about 4.8 fF
+from SLOW_BUF to OLC. A change of SLOW moves the mirror's current
+tenfold, and OL by n UT ln 10, with no gate line to return the
+charge. Returned into OLC, it passes the mirror with the mirror's
+own lag. The pair halves the kit's smallest MIM square; CSM floats} 900 -40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 80 0 0 {name=CS model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 50 0 1 {name=l19 lab=OLC}
+C {lab_pin.sym} 900 110 0 1 {name=l20 lab=CSM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CS2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 1 {name=l21 lab=CSM}
+C {lab_pin.sym} 900 230 0 1 {name=l22 lab=SLOW_BUF}

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -380 0 0 {name=p7 lab=SL}
 C {iopin.sym} -400 -350 0 0 {name=p8 lab=SR}
 C {iopin.sym} -400 -320 0 0 {name=p9 lab=GXL}
 C {iopin.sym} -400 -290 0 0 {name=p10 lab=GXR}
+C {opin.sym} -400 -260 0 0 {name=p11 lab=SLOW_BUF}
 T {----------------------------------------------------------------
 lpf_rsw.sch  range select, non-overlapping gate-line switches
 ----------------------------------------------------------------} -420 -820 0 0 0.4 0.4 {}

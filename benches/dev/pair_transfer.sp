@@ -18,16 +18,17 @@ rref   nref   ibias 10k
 cref   ibias  0    1p
 
 * OTA blocks
-xbias  vdd 0 ibias tail ib                   lpf_bias
-xcore  0 tail in sense dl dr gxl gxr ol vint lpf_core
-xpmir  vdd ol vint                           lpf_pmir
-xrsw   vdd 0 range dl dr gxl gxr             lpf_rsw
+xbias  vdd 0 ibias tail ib vcn                           lpf_bias
+xcore  0 tail in sense dl dr sl sr gxl gxr olc vcr       lpf_core
+xpmir  vdd 0 vcn olc vcr vint gxr slb                    lpf_pmir
+xrsw   vdd 0 range slow dl dr sl sr gxl gxr slb          lpf_rsw
 
 * drive, sense and output held
 vdrive in     0    dc 0.55
 vsense sense  0    dc 0.55
 vhold  vint   0    dc 0.55
 vrng   range  0    dc {vdd}
+vslow  slow   0    dc 0
 
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ out += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S 
 # ports, in subckt order
 for k, (sym, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "RANGE"), ("ipin", "SLOW"),
                                 ("iopin", "DL"), ("iopin", "DR"), ("iopin", "SL"), ("iopin", "SR"),
-                                ("iopin", "GXL"), ("iopin", "GXR")]):
+                                ("iopin", "GXL"), ("iopin", "GXR"), ("opin", "SLOW_BUF")]):
     out.append(f"C {{{sym}.sym}} -400 {-560 + 30 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 
 rule = "-" * 64

@@ -761,3 +761,112 @@ samples need about 47 minutes a corner. The run at ss_cold, -40 C was
 stopped after the offset bench's 300 samples and 39 of the ac bench's, and
 ff_hot was not started, so the 300-sample figures of section 4.2 still
 describe the design before the third range.
+
+### 6.12 SLOW-change glitch
+
+A change of SLOW moves the mirror's current tenfold (RANGE low) or a
+hundredfold (RANGE high), and the mirror's gate charge reaches VINT late, as
+at a range change (section 6.5), but no gate line swings to return it. The
+func_slow bench changes SLOW four times, each with IN held at 0.70 V, and its
+row glitch_slow (at most 1 mV, a row of the project's own) takes the largest
+excursion of OUT outside the band between the settled levels before and after
+each change. The table below gives the four excursions at tt of the design
+without a charge return (func_slow bench, extracted core).
+
+| Change                | Excursion, mV | Time after the edge, ms |
+|-----------------------|---------------|-------------------------|
+| 1 Hz to low, dip      | 0.673         | 2.8                     |
+| low to 1 Hz, peak     | 0.682         | 6.9                     |
+| 1 Hz to high, dip     | 1.272         | 0.5                     |
+| high to 1 Hz, dip     | 0.566         | 0.1                     |
+| high to 1 Hz, peak    | 1.271         | 8.5                     |
+
+The same design gave at most 0.95 mV at ss_cold and 0.58 mV at ff_hot. With
+RANGE high, SLOW rising first gives a dip within 0.1 ms, the right gate
+line's return of section 6.5 at a high-to-low change, and then the mirror's
+late peak.
+
+Attempt 1: lpf_rsw gives its inverted SLOW to lpf_pmir, and a 2 um MIM square
+(about 9.5 fF) from it to VCR returns the charge. tt gave 1.32 mV. Charge
+that pulls VCR down turns the right cascode on and reaches VINT within 50 us
+(VINT fell 1.31 mV in a run that saved VCR, OLC and OL), while charge that
+lifts VCR waits for the column current, so the return is fast one way and
+slow the other.
+
+Attempt 2: the buffered SLOW, in phase with SLOW, into OLC, so that the
+returned charge passes the mirror with the mirror's own lag. A 2 um square
+gave 0.79 mV at tt, 1.11 mV at ss_cold and 0.49 mV at ff_hot. The low-range
+changes fell to 0.07 mV at tt, and the high-range late parts to 0.5 mV, but
+about a quarter of the returned charge reaches VINT at once through the
+mirror's gate capacitance, which deepens the first dip of the high-to-1 Hz
+change (1.11 mV at ss_cold).
+
+Attempt 3: less returned charge. The runs below edit the capacitor in the
+func_slow run folder's netlist and rerun it; side lengths below 2 um are not
+drawn by the kit's MIM generator, so two 2 um squares in series (about
+4.8 fF, their middle node floating) stand in for a 1.4 um square.
+
+| Return into OLC         | tt    | ss_cold | ff_hot | Unit |
+|-------------------------|-------|---------|--------|------|
+| 1.0 um square           | 1.060 | 1.004   |        | mV   |
+| 1.25 um square          | 0.959 | 1.024   | 0.363  | mV   |
+| 1.5 um square           | 0.839 | 1.052   |        | mV   |
+| two 2 um squares, series| 0.904 | 1.035   | 0.387  | mV   |
+| 2 um square             | 0.786 | 1.114   | 0.494  | mV   |
+| 2.5 um square           | 0.914 |         |        | mV   |
+| 3 um square             | 1.088 |         |        | mV   |
+
+The series pair is kept. No size meets 1 mV at both tt and ss_cold, because
+the high-to-1 Hz change's first dip is the high-to-low range change's own
+glitch, 0.95 mV at ss_cold (section 6.5), and every returned charge adds to
+it. The row stays listed as unmet with 1.035 mV at ss_cold. Meeting it needs
+the range change's fast part cut first, for example a return whose charge
+does not pass the right cascode at once.
+
+## 7. Run time and bench windows
+
+A clean clone's `.ci/run` ran once in 30.5 minutes on a quiet machine and
+once in 77 minutes on a loaded one, where the model bench timed out at two
+corners against signoff's 30-minute limit. The figures below are wall times
+of single runs on this machine (8 cores), read from the run logs.
+
+### 7.1 Model bench one deck after another
+
+The model bench ran its block decks one after another, 28.6 minutes at tt on
+the loaded machine. It now starts each deck in a folder of its own with one
+ngspice thread, as many at once as the cores given, and the OTA transfer deck
+as one run a range. On a quiet machine at tt the bench took 732 to 748 s one
+deck after another and 273 s in parallel, the time of the OTA deck of the 1 Hz
+range, with every figure of its report the same to the last printed digit.
+
+### 7.2 Ac deck's operating points
+
+Each of the ac deck's nine cases reloaded the circuit, found its operating
+point with `op`, then found it again inside `ac`, both times by dynamic gmin
+stepping, before a sweep of 281 points. The table below gives one deck run at
+tt, 27 C on the extracted core, alone on a quiet machine.
+
+| Deck                                   | Run 1 | Run 2 | Unit |
+|----------------------------------------|-------|-------|------|
+| op, then ac with its own op            | 43.4  | 37.3  | s    |
+| ac alone, its op once                  | 24.1  | 23.9  | s    |
+| ac alone, 161 points a range           | 23.3  | 24.9  | s    |
+
+A case's gmin stepping takes about 1.5 to 2 s and its sweep about 1 s; the
+rest is the reload of the circuit. The separate `op` was dropped, which cuts
+the deck by about 40 %. Its .dat files were the same to the last digit at
+tt, -40, 27 and 85 C, and `signoff sim signoff/lpf.toml ac --corner tt
+--samples 0` gave the same corners and ratios (fc_low 9.74 to 9.77 Hz,
+fc_high 97.5 to 97.8 Hz, fc_slow 0.972 to 0.975 Hz at 27 C). Sweeps cut to
+each range's own band saved nothing and were not kept.
+
+### 7.3 Func bench windows read the settling tail
+
+At ss_cold the func bench's 0.40 V and 0.55 V track windows read the low
+range's settling tail, 0.26 to 0.27 mV where the settled error is 0.017 mV,
+and the window before the low-to-high glitch sat 0.25 mV above the settled
+level. Cause: the windows were placed for tt's time constant. Fix: every
+window now starts at least ten time constants of its range at ss_cold after
+its step (low range 0.23 s, high range 23 ms, 1 Hz range 2.3 s), and each
+window's two halves must agree within 0.1 mV, or the run fails as still
+moving. The func_slow bench's windows follow the same rule.
