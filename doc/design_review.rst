@@ -238,11 +238,12 @@ that covers it. The self-check's findings are kept with the self-check.
      - The sampled ratio was run at tt alone, and at ff_hot, 85 C its mean
        sat 3.4 sigma below 10.5.
      - real risk on the ratio row
-     - The ratio is sampled at every corner at its worst temperature, and
-       every sample holds. The margin was not widened: the means are 9.91 at
-       ss_cold, -40 C and 10.17 at ff_hot, 85 C, about 3 sigma from the
-       window, and one column moves the ratio by 2.6 %, more than the spread
-       to be centred.
+     - The ratio is sampled at every corner at its worst temperature. The
+       margin was not widened: one column moves the ratio by 2.6 %, more
+       than the spread to be centred. Over three draws the mean at ss_cold,
+       -40 C sits about 2.4 sigma above 9.5, and the draw of the present
+       netlist misses there (9.444, listed as unmet); three sigma needs about
+       1.5 times the low range's column gate area.
      - fc_ratio_sampled, fc_ratio_sampled_cold and fc_ratio_sampled_hot;
        `make mismatch` (300 samples a corner); design notes 6.11
    * - R19
@@ -299,3 +300,65 @@ that covers it. The self-check's findings are kept with the self-check.
      - documentation
      - Corrected from the model records of `make plots`.
      - datasheet section 6
+
+4. Review of the third range
+============================
+
+The third range, the output cascodes and the charge return were reviewed
+again by reading their netlists and by single-bench runs (Design review of
+the lpf plan, section 6). The table below keeps the four findings on the
+benches and CI, with the repair taken and the run that covers each. The
+findings R22, R23 and R28, on the converter's kickback and on the 1 Hz
+range's leakage and shot noise at 85 C, are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - The 1 Hz range's ratio was sampled at tt alone, and its nominal value
+       at ff_hot, 85 C, 10.27, sat about 2.5 sigma below 10.5.
+     - real risk on the ratio row
+     - Sampled at ss_cold, -40 C and ff_hot, 85 C as well. At 85 C 13 of 90
+       values first lay above 10.5, traced to the 1 Hz range's leakage
+       offset, which unbalances the pair in that range alone. Five of 49
+       splitter units a side on the divider and four cascode units a side
+       instead of sixteen: 3.5 sigma at ff_hot, 85 C, 3.7 sigma at ss_cold,
+       -40 C (ac bench, 30 samples each).
+     - fc_ratio_slow_sampled_cold and fc_ratio_slow_sampled_hot (ac bench,
+       30 samples); `make mismatch`; design notes 6.13
+   * - R25
+     - No row judged a change of SLOW. With RANGE high at ss_cold, SLOW
+       rising gave -0.93 mV and then +0.74 mV.
+     - real risk, a converter error after each change
+     - The func_slow bench changes SLOW four times and measures each
+       excursion against the settled levels before and after. The buffered
+       SLOW returns charge into OLC through two 2 um MIM squares in series.
+       Three attempts left 1.035 mV at ss_cold, listed as unmet: the first
+       dip is the high-to-low range change's own glitch.
+     - glitch_slow (func_slow bench, at most 1 mV, every corner); design
+       notes 6.12
+   * - R26
+     - At ss_cold the func bench's track windows read the low range's
+       settling tail, and the window before the low-to-high glitch sat
+       0.25 mV above the settled level.
+     - accuracy of the track and glitch rows
+     - Every window starts at least ten time constants of its range at
+       ss_cold after its step, and a window whose halves differ by more than
+       0.1 mV fails the run, the glitch's window before the change included.
+     - function, function_tt and glitch (func bench); function_slow and
+       glitch_slow (func_slow bench); design notes 7.3
+   * - R27
+     - A clean clone's `.ci/run` took 77 minutes on a loaded machine, and the
+       model bench timed out at two corners.
+     - blocks CI
+     - The model bench runs its decks in parallel, one thread and one folder
+       each (273 s against 732 to 748 s at tt). The ac deck finds each
+       case's operating point once (24 s against 40 s a deck). The model's
+       code is split by concern.
+     - the `.ci/run` time that the README records; design notes 7.1 and 7.2

@@ -18,8 +18,8 @@ set PAIR_N    10      ;# units a side: MPL (INN -> PL), MPR (INP -> PR)
 set SPLIT_DEV sky130_fd_pr__pfet_01v8
 set SPLIT_W   2       ;# um, one splitter unit, gate on VSS
 set SPLIT_L   8       ;# um
-set SPLIT_N   40      ;# units a side: MSFL, MSSL (PL), MSFR, MSSR (PR)
-set SPLIT_K   4       ;# units a side on DL and DR, the rest on SL and SR
+set SPLIT_N   49      ;# units a side: MSFL, MSSL (PL), MSFR, MSSR (PR)
+set SPLIT_K   5       ;# units a side on DL and DR, the rest on SL and SR
 
 set DIV_DEV   sky130_fd_pr__nfet_01v8
 set DIV_W     0.5     ;# um, one divider unit

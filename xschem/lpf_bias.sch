@@ -50,12 +50,12 @@ C {lab_pin.sym} 280 -150 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 320 -120 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 320 -150 0 1 {name=l20 lab=VDD}
 
-T {cascode bias, nine 2/4 units from PB, 2.2 nA
+T {cascode bias, 36 2/4 units from PB, 8.8 nA
 into one divider unit, 0.5/4, as a diode.
-The cascodes run 16 units at 0.5 nA in the high range,
+The cascodes run 4 units at 2 nA in the high range,
 so their sources sit n UT ln 65, about 0.14 V, above VSS there,
 and about 0.20 V in the low range (tt)} 600 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MP3[8:0] L=4 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MP3[35:0] L=4 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 580 -150 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 620 -120 0 1 {name=l23 lab=VCN}

@@ -33,27 +33,28 @@ C {lab_pin.sym} 280 -500 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 320 -470 0 1 {name=l7 lab=PR}
 C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=TAIL}
 
-T {current splitter, 40 pfet 2/8 units a side in the pair's n-well
+T {current splitter, 49 pfet 2/8 units a side in the pair's n-well
 gates on VSS hold the pair drains PL, PR near 0.8 V
-four units always feed DL or DR, 64 um2 of gate for about 1 mV of offset
-the other 36 reach DL or DR through lpf_rsw, or its dump in the 1 Hz range
+five units always feed DL or DR, 80 um2 of gate for under 1 mV of offset
+the other 44 reach DL or DR through lpf_rsw, or its dump in the 1 Hz range
+5 of 49, not 1 of 10, centres the 1 Hz ratio's rise at 85 C
 L=8 keeps the split within 0.1 % for the dump's voltage} 700 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MSFL[3:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MSFL[4:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l33 lab=PL}
 C {lab_pin.sym} 680 -500 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 720 -470 0 1 {name=l35 lab=DL}
 C {lab_pin.sym} 720 -500 0 1 {name=l36 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MSSL[35:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MSSL[43:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l37 lab=PL}
 C {lab_pin.sym} 980 -500 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 -470 0 1 {name=l39 lab=SL}
 C {lab_pin.sym} 1020 -500 0 1 {name=l40 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MSFR[3:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MSFR[4:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l41 lab=PR}
 C {lab_pin.sym} 680 -300 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 720 -270 0 1 {name=l43 lab=DR}
 C {lab_pin.sym} 720 -300 0 1 {name=l44 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MSSR[35:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MSSR[43:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l45 lab=PR}
 C {lab_pin.sym} 980 -300 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1020 -270 0 1 {name=l47 lab=SR}

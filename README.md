@@ -15,9 +15,9 @@ series-parallel current copiers of identical nfet_01v8 units. The range pin
 switches how many identical columns of series units conduct, 39 in the high
 range against 4 in the low one. The high range's gate line and columns lag its
 transconductance and lift its corner about 3 %, so 39 columns rather than 40
-centre the corner ratio near 10.0. For the 1 Hz range a splitter of forty
+centre the corner ratio near 10.0. For the 1 Hz range a splitter of 49
 identical pfet_01v8 units a side sits between each pair drain and its divider,
-and SLOW sends 36 of them to a dump, so four of forty feed the divider. Output
+and SLOW sends 44 of them to a dump, so five of 49 feed the divider. Output
 cascodes hold both sides' column drains at the same low voltage, which keeps
 OL's capacitance off the node that follows VDD and balances the drains'
 leakage. A two-stage Miller buffer drives OUT, and the OTA senses OUT. The
@@ -107,8 +107,8 @@ self-check with its logic, which is not built yet.
 The drawn core is judged by `signoff run signoff/lpf_core.toml`, which ends
 SIGNOFF PASS. It is clean in DRC (KLayout and Magic), matches its schematic in
 LVS, and its extracted transconductance ratio, high range over low, lies
-between 9.63 and 9.68 at every corner and temperature. Its area
-(lpf_core.area_um2) is 53,368 um2, 327.6 um by 163.0 um. The picture below is
+between 9.65 and 9.67 at every corner and temperature. Its area
+(lpf_core.area_um2) is 57,108 um2, 327.6 um by 174.4 um. The picture below is
 made by `make layout-png`.
 
 ![Drawn core](doc/layout.png)

@@ -33,11 +33,12 @@ transconductance, so the corner ratio sits about 3 % above the core's DC ratio
 near 10.0.
 
 The 1 Hz range divides the pair's current before the dividers. A splitter of
-forty pfet_01v8 units of 2 um by 8 um a side, with gates on VSS, sits between
-each pair drain and its divider. Four units a side always feed the divider,
-and the other 36 feed it too unless SLOW is high, when lpf_rsw sends them to a
+49 pfet_01v8 units of 2 um by 8 um a side, with gates on VSS, sits between
+each pair drain and its divider. Five units a side always feed the divider,
+and the other 44 feed it too unless SLOW is high, when lpf_rsw sends them to a
 dump diode held within 15 mV of the divider's gate line. The ratio of the low
-range to the 1 Hz range is then the count of 40 against 4.
+range to the 1 Hz range is then the count of 49 against 5, 9.8, which
+leaves room for the rise that leakage gives the ratio at 85 C.
 
 Output cascodes of nfet_01v8 units hold the column drains of both sides at the
 same voltage, about 0.2 V, below a bias made in lpf_bias. The PMOS mirror's
@@ -84,9 +85,9 @@ The ranges follow from the two range pins as below.
 
 | SLOW | RANGE | Corner | Conducting columns | Splitter units on the divider |
 |------|-------|--------|--------------------|-------------------------------|
-| 0    | 0     | 10 Hz  | 4                  | 40 of 40                      |
-| 0    | 1     | 100 Hz | 39                 | 40 of 40                      |
-| 1    | x     | 1 Hz   | 4                  | 4 of 40                       |
+| 0    | 0     | 10 Hz  | 4                  | 49 of 49                      |
+| 0    | 1     | 100 Hz | 39                 | 49 of 49                      |
+| 1    | x     | 1 Hz   | 4                  | 5 of 49                       |
 
 ## 4. Electrical characteristics
 
@@ -289,15 +290,15 @@ size is written beside the device in its schematic.
 
 | Block    | Devices                                                                                   |
 |----------|-------------------------------------------------------------------------------------------|
-| lpf_core | pair 2 x 10 pfet_01v8 2/1; splitter 2 x 40 pfet_01v8 2/8; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4 |
-| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks; cascodes 2 x 16 nfet_01v8 0.5/4; 5 um x 5 um MIM from GXR to VCR |
-| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode 40 and tail source 49 pfet_01v8 2/4; cascode bias 9 pfet_01v8 2/4 into one nfet_01v8 0.5/4 |
+| lpf_core | pair 2 x 10 pfet_01v8 2/1; splitter 2 x 49 pfet_01v8 2/8; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4 |
+| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks; cascodes 2 x 4 nfet_01v8 0.5/4; 5 um x 5 um MIM from GXR to VCR; two 2 um x 2 um MIM in series from SLOW_BUF to OLC |
+| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode 40 and tail source 49 pfet_01v8 2/4; cascode bias 36 pfet_01v8 2/4 into one nfet_01v8 0.5/4 |
 | lpf_rsw  | input gates with SLOW over RANGE, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 gate-line switches, 0.42/4 splitter switches, 2 x 14 nfet_01v8 36/4 dump diodes |
 | lpf_cap  | 16 cap_mim_m3_1 of 25 um x 25 um, 20 pF                                                  |
 | lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4, 10-unit output stage, 1.5 pF Miller MIM         |
 
 The drawn core (lpf_core.area_um2 from `signoff run signoff/lpf_core.toml`) is
-53,368 um2, 327.6 um by 163.0 um, with the pair and splitter rows above the
+57,108 um2, 327.6 um by 174.4 um, with the pair and splitter rows above the
 divider rows. The other blocks are not drawn. The table below gives the area
 of the whole filter as the drawn core plus the gate and MIM area of the other
 blocks, from `make area`. It is an estimate and a lower bound, because it
@@ -305,10 +306,10 @@ counts no spacing, wells or routing for those blocks.
 
 | Part                                      | Area   | Unit | Source                  |
 |-------------------------------------------|--------|------|-------------------------|
-| lpf_core, drawn                           | 53,368 | um2  | extracted layout        |
-| MOS gate area of bias, mirror, switch, buffer | 5,895  | um2  | schematic, estimate |
-| MIM of lpf_cap, the buffer's Miller capacitor and the mirror's charge return | 10,754 | um2 | schematic, estimate |
-| Whole filter                              | 70,017 | um2  | estimate                |
+| lpf_core, drawn                           | 57,108 | um2  | extracted layout        |
+| MOS gate area of bias, mirror, switch, buffer | 6,063  | um2  | schematic, estimate |
+| MIM of lpf_cap, the buffer's Miller capacitor and the mirror's charge returns | 10,762 | um2 | schematic, estimate |
+| Whole filter                              | 73,933 | um2  | estimate                |
 
 The picture below is made by `make layout-png`.
 

@@ -556,6 +556,7 @@ more than 0.4 V across it with IN at 0.70 V. Lowering a unit's drain from
 fourteen nfet_01v8 36/4 (nf = 8), 504/4 in all against the 56/4 of the
 input array on DL, which holds the dump within 15 mV of DL at tt, ss, -40 C
 and ff, 85 C and -40 C (device runs at the 1 Hz range's densities).
+Section 6.13 later changed the split to five of 49 units a side.
 
 ### 6.2 1 Hz ratio low at 85 C on the schematic
 
@@ -716,7 +717,9 @@ a range-change glitch of 2.09 mV at ff_hot (offset and func benches,
 extracted core), because the glitch follows the mirror's gate charge
 (section 6.5). That mirror was not kept.
 
-The row stays unmet with 7.50 mV as the kept design's figure. Meeting both
+The row stays unmet with 7.50 mV as the kept design's figure. The four
+cascode units of section 6.13 later took the cascodes' share of the leakage
+down, and the row read 7.26 mV on the samples of that design. Meeting both
 rows needs the leakage kept out of the mirror, for example idle columns that
 leak less than today's 0.72 pA each at 85 C, or a mirror whose mismatch does
 not grow as its gate charge falls.
@@ -761,6 +764,20 @@ samples need about 47 minutes a corner. The run at ss_cold, -40 C was
 stopped after the offset bench's 300 samples and 39 of the ac bench's, and
 ff_hot was not started, so the 300-sample figures of section 4.2 still
 describe the design before the third range.
+
+The five-of-49 splitter and the four cascode units of section 6.13 change
+the netlist's device count, and with it the draw of every fixed-seed sample.
+That draw gave, at ss_cold, -40 C, a mean of 9.874, a sigma of 0.165 and a
+least value of 9.444 (sample 3), so fc_ratio_sampled_cold is missed. The
+nominal ratio there moved by 0.1 % only (9.894 to 9.906). Over the three
+draws run at ss_cold, -40 C (sigma 0.136, 0.169 and 0.165, means 9.874 to
+9.906) the mean sits about 2.4 sigma above 9.5, so about one draw in five
+misses with 30 samples. The spread is the low range's four columns against
+the high range's 39, in weak inversion, where a threshold mismatch gives a
+current mismatch 1.5 times larger at -40 C than at 85 C. Three sigma at
+-40 C needs about 1.5 times the columns' gate area, which also moves the
+gate-line charge of section 6.5 and the idle columns' leakage of section 6.10;
+the row is listed as unmet until the core is redrawn for that.
 
 ### 6.12 SLOW-change glitch
 
@@ -822,6 +839,64 @@ glitch, 0.95 mV at ss_cold (section 6.5), and every returned charge adds to
 it. The row stays listed as unmet with 1.035 mV at ss_cold. Meeting it needs
 the range change's fast part cut first, for example a return whose charge
 does not pass the right cascode at once.
+
+### 6.13 1 Hz ratio at 85 C under mismatch
+
+The 1 Hz range's ratio (low-range corner over 1 Hz corner) is now sampled at
+ss_cold, -40 C and ff_hot, 85 C as well as tt, 30 fixed-seed samples each,
+with `signoff sim signoff/lpf.toml ac --corner C --at temp=T --samples 30`
+(extracted core, the other blocks from their schematics). The design of
+section 6.1 gave the figures below; each sample's three input levels are
+taken together.
+
+| Figure                  | ss_cold, -40 C | ff_hot, 85 C |
+|-------------------------|----------------|--------------|
+| Sampled mean            | 10.028         | 10.341       |
+| Sampled sigma           | 0.110          | 0.135        |
+| Least                   | 9.773          | 10.085       |
+| Greatest                | 10.203         | 10.635       |
+| Values outside 9.5-10.5 | 0              | 13 of 90     |
+
+The nominal ratio at ff_hot, 85 C was 10.275, so the row fc_ratio_slow_sampled_hot
+failed.
+
+Attempt 1: five of 49 splitter units a side on DL and DR instead of four of
+forty, a count of 9.8 rather than 10, which centres the leakage's rise at
+85 C (section 6.2). The dump diodes were kept at 504/4, within 2 % of the
+input array's current density in the 1 Hz range. The nominal ratio fell to
+10.06 at ff_hot, 85 C and 9.83 at ss_cold, -40 C, but the samples at 85 C
+spread further: mean 10.197, sigma 0.192, greatest 10.730, 6 of 90 outside.
+The same samples at -40 C gave mean 9.854 and sigma 0.103, and a sample's
+figure at 85 C correlated only 0.51 with its figure at -40 C, against 0.99
+for the high-to-low ratio. The offset bench at ff_hot, 85 C with the same 30
+samples explains the rest: each sample's rise from -40 C to 85 C correlated
+0.95 with the square of its offset difference between the 1 Hz and low
+ranges, and every sample with more than 10 mV of 1 Hz offset rose 0.39 to
+0.87. The leakage that the mirror carries (section 6.10) unbalances the pair
+in the 1 Hz range alone, and the unbalanced pair loses transconductance, so
+the ratio rises. Recentring alone could not hold the samples, whose span at
+the two corners (9.69 to 10.73) exceeded the window.
+
+Attempt 2, kept: four cascode units a side instead of sixteen, with the
+cascode bias's diode current raised fourfold to 8.8 nA (36 2/4 units from
+PB), so that the cascodes' sources keep their voltage. The cascodes'
+junctions carried about a quarter of the mirror's leakage current at 85 C.
+The 1 Hz offset sigma at ff_hot, 85 C fell from 9.32 mV to 7.26 mV (offset
+bench, 30 samples; the change of device count draws new samples). The table
+below gives the ratio rows of the kept design.
+
+| Figure             | tt, 27 C  | ss_cold, -40 C | ff_hot, 85 C |
+|--------------------|-----------|----------------|--------------|
+| fc_ratio_slow mean | 9.826     | 9.843          | 10.129       |
+| Sigma              | 0.084     | 0.092          | 0.105        |
+| Least              | 9.654     | 9.663          | 9.887        |
+| Greatest           | 9.970     | 10.006         | 10.349       |
+| Margin             | 3.9 sigma | 3.7 sigma      | 3.5 sigma    |
+
+Single-bench runs of the kept design gave a range-change glitch of 0.934 mV
+and a glitch_slow of 1.038 mV at ss_cold (func and func_slow benches), beside
+0.95 mV and 1.035 mV before, and a supply rejection of 73.9 dB at tt (psrr
+bench).
 
 ## 7. Run time and bench windows
 
