@@ -758,7 +758,8 @@ coefficient from 0.111 to 0.077 (tt), because that bench reads gm/ID down to
 pA currents, so the 1e14 Ohm shunt is set in the ac deck alone.
 
 `make mismatch` now runs 300 samples at each corner at its sampled rows'
-temperature. Its run for this design was not completed. On the extracted
+temperature (section 6.14 gives its run of the present design). Its run for
+the design before the splitter change was not completed. On the extracted
 core each ac sample takes about 75 s with eight runs in parallel, so 300
 samples need about 47 minutes a corner. The run at ss_cold, -40 C was
 stopped after the offset bench's 300 samples and 39 of the ac bench's, and
@@ -897,6 +898,42 @@ Single-bench runs of the kept design gave a range-change glitch of 0.934 mV
 and a glitch_slow of 1.038 mV at ss_cold (func and func_slow benches), beside
 0.95 mV and 1.035 mV before, and a supply rejection of 73.9 dB at tt (psrr
 bench).
+
+### 6.14 Mismatch at every corner, 300 samples
+
+`make mismatch JOBS=8` ran the offset and ac benches with 300 samples at each
+corner at its sampled rows' temperature, on the design of section 6.13
+(extracted core, the other blocks from their schematics), in 91 minutes on
+this machine. The table below gives its summary (build/mismatch/summary.txt).
+The ratios are taken over each sample's three input levels.
+
+| Figure                      | tt, 27 C | ss_cold, -40 C | ff_hot, 85 C |
+|-----------------------------|----------|----------------|--------------|
+| Offset sigma, low range     | 2.57     | not measured   | 2.73         |
+| Offset sigma, high range    | 2.02     | not measured   | 2.03         |
+| Offset sigma, 1 Hz range    | 2.89     | not measured   | 6.82         |
+| fc_ratio mean               | 10.010   | 9.903          | 10.150       |
+| fc_ratio sigma              | 0.141    | 0.174          | 0.122        |
+| fc_ratio least              | 9.559    | 9.361          | 9.760        |
+| fc_ratio greatest           | 10.411   | 10.387         | 10.496       |
+| Samples outside 9.5 to 10.5 | 0        | 3              | 0            |
+| fc_ratio_slow mean          | 9.823    | 9.841          | 10.117       |
+| fc_ratio_slow sigma         | 0.088    | 0.094          | 0.119        |
+| fc_ratio_slow least         | 9.537    | 9.533          | 9.757        |
+| fc_ratio_slow greatest      | 10.072   | 10.113         | 10.561       |
+| Samples outside 9.5 to 10.5 | 0        | 0              | 3            |
+
+The offset sigmas are in mV. The high-to-low ratio at ss_cold, -40 C sits
+2.3 sigma above 9.5, and 3 of 300 samples (1 %) fall below it, as section
+6.11 estimated from three 30-sample draws. The 1 Hz ratio at ff_hot, 85 C
+has 3 of 300 samples above 10.5; its upper tail is the leakage offset of
+section 6.13, which the repair of the 1 Hz range's leakage is to cut.
+
+At ss_cold, -40 C, 5 of the 300 offset runs found no operating point by
+Newton, gmin or source stepping, and their transient fallback did not settle,
+so post_op.py failed them and the offset sigmas there were not measured. The
+ac deck's 1e14 Ohm shunt (section 6.11) is not set in the offset deck, and
+no offset row is sampled at ss_cold, so CI does not meet this case.
 
 ## 7. Run time and bench windows
 
