@@ -40,7 +40,10 @@ RUNS          = (("model_glitch",    "benches/model/glitch.sp", True,  None),
                  ("model_noise",     "benches/model/noise.sp",  True,  None),
                  ("model_range",     "benches/model/range.sp",  False, None),
                  ("benches_noise",   "benches/noise.sp",        False, None))
-WORKERS       = 7
+# Two decks at once: signoff runs this bench at its three corners together,
+# beside its other benches, and each deck with the extracted core holds about
+# 1.1 GB, so seven a corner (21 decks) ran the 24 GB machine out of memory.
+WORKERS       = 2
 FAIL_MARKERS  = ("Error:", "ERROR", "simulation(s) aborted", "Timestep too small")
 
 LEVELS        = ("040", "055", "070")

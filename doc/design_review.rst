@@ -238,14 +238,14 @@ that covers it. The self-check's findings are kept with the self-check.
      - The sampled ratio was run at tt alone, and at ff_hot, 85 C its mean
        sat 3.4 sigma below 10.5.
      - real risk on the ratio row
-     - The ratio is sampled at every corner at its worst temperature. The
-       margin was not widened: one column moves the ratio by 2.6 %, more
-       than the spread to be centred. Over three draws the mean at ss_cold,
-       -40 C sits about 2.4 sigma above 9.5, and the draw of the present
-       netlist misses there (9.444, listed as unmet); three sigma needs about
-       1.5 times the low range's column gate area.
+     - The ratio is sampled at every corner at its worst temperature. 300
+       samples put the mean 2.3 sigma above 9.5 at ss_cold, -40 C, and one
+       30-sample draw missed (9.444, listed as unmet). Longer divider units
+       cut the spread but lengthen the high range's lag and move the miss to
+       ff_hot, 85 C. Three sigma at both ends needs that lag, and with it
+       the ratio's drift over temperature, cut.
      - fc_ratio_sampled, fc_ratio_sampled_cold and fc_ratio_sampled_hot;
-       `make mismatch` (300 samples a corner); design notes 6.11
+       `make mismatch` (300 samples a corner); design notes 6.11 and 6.15
    * - R19
      - A range change left about 4 mV at OUT that decays with the new range's
        time constant.

@@ -100,11 +100,10 @@ over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 Every row after the specification's own seven and the main function is a row
 of the project's own. Each sampled ratio row must hold in every one of its 30
 samples. The run ends SIGNOFF OPEN: signoff/pending, which `make test` prints,
-lists the 1 Hz range's offset sigma at ff_hot, 85 C and the SLOW-change
-glitch, each missed after three recorded attempts (doc/design_notes.md,
-sections 6.10 and 6.12), the high-to-low ratio's samples at ss_cold, -40 C,
-whose least value misses 9.5 and whose repair is not attempted yet (section
-6.11), and the ratio self-check with its logic, which is not built yet.
+lists the 1 Hz range's offset sigma at ff_hot, 85 C, the SLOW-change glitch
+and the high-to-low ratio's samples at ss_cold, -40 C, each missed after
+three recorded attempts (doc/design_notes.md, sections 6.10, 6.12 and 6.15),
+and the ratio self-check with its logic, which is not built yet.
 
 The drawn core is judged by `signoff run signoff/lpf_core.toml`, which ends
 SIGNOFF PASS. It is clean in DRC (KLayout and Magic), matches its schematic in

@@ -769,7 +769,8 @@ describe the design before the third range.
 The five-of-49 splitter and the four cascode units of section 6.13 change
 the netlist's device count, and with it the draw of every fixed-seed sample.
 That draw gave, at ss_cold, -40 C, a mean of 9.874, a sigma of 0.165 and a
-least value of 9.444 (sample 3), so fc_ratio_sampled_cold is missed. The
+least value of 9.444 (sample 3), so fc_ratio_sampled_cold was missed
+(section 6.15 gives the repair attempts). The
 nominal ratio there moved by 0.1 % only (9.894 to 9.906). Over the three
 draws run at ss_cold, -40 C (sigma 0.136, 0.169 and 0.165, means 9.874 to
 9.906) the mean sits about 2.4 sigma above 9.5, so about one draw in five
@@ -778,7 +779,7 @@ the high range's 39, in weak inversion, where a threshold mismatch gives a
 current mismatch 1.5 times larger at -40 C than at 85 C. Three sigma at
 -40 C needs about 1.5 times the columns' gate area, which also moves the
 gate-line charge of section 6.5 and the idle columns' leakage of section 6.10;
-the row is listed as unmet until the core is redrawn for that.
+section 6.15 tried it.
 
 ### 6.12 SLOW-change glitch
 
@@ -837,7 +838,8 @@ drawn by the kit's MIM generator, so two 2 um squares in series (about
 The series pair is kept. No size meets 1 mV at both tt and ss_cold, because
 the high-to-1 Hz change's first dip is the high-to-low range change's own
 glitch, 0.95 mV at ss_cold (section 6.5), and every returned charge adds to
-it. The row stays listed as unmet with 1.035 mV at ss_cold. Meeting it needs
+it. The row stays listed as unmet with 1.035 mV at ss_cold (1.038 mV with
+the four cascode units of section 6.13). Meeting it needs
 the range change's fast part cut first, for example a return whose charge
 does not pass the right cascode at once.
 
@@ -877,6 +879,8 @@ ranges, and every sample with more than 10 mV of 1 Hz offset rose 0.39 to
 in the 1 Hz range alone, and the unbalanced pair loses transconductance, so
 the ratio rises. Recentring alone could not hold the samples, whose span at
 the two corners (9.69 to 10.73) exceeded the window.
+The 98 splitter units, against 80, sit in the pair's n-well and add about
+a fifth to TAIL's well capacitance, which the converter's kickback acts on.
 
 Attempt 2, kept: four cascode units a side instead of sixteen, with the
 cascode bias's diode current raised fourfold to 8.8 nA (36 2/4 units from
@@ -902,7 +906,8 @@ bench).
 ### 6.14 Mismatch at every corner, 300 samples
 
 `make mismatch JOBS=8` ran the offset and ac benches with 300 samples at each
-corner at its sampled rows' temperature, on the design of section 6.13
+corner at its sampled rows' temperature, on the design of section 6.13 (0.5/4
+divider units)
 (extracted core, the other blocks from their schematics), in 91 minutes on
 this machine. The table below gives its summary (build/mismatch/summary.txt).
 The ratios are taken over each sample's three input levels.
@@ -935,6 +940,50 @@ so post_op.py failed them and the offset sigmas there were not measured. The
 ac deck's 1e14 Ohm shunt (section 6.11) is not set in the offset deck, and
 no offset row is sampled at ss_cold, so CI does not meet this case.
 
+### 6.15 High-to-low ratio at -40 C under mismatch
+
+Section 6.14's 300 samples put the high-to-low ratio's mean 2.3 sigma above
+9.5 at ss_cold, -40 C and 2.9 sigma below 10.5 at ff_hot, 85 C, and the
+30-sample draw of section 6.13's netlist missed fc_ratio_sampled_cold
+(9.444, sample 3). Two things set that margin: the spread, which is the
+threshold mismatch of the low range's four columns in weak inversion, and the
+drift of the mean from 9.90 at ss_cold, -40 C to 10.15 at ff_hot, 85 C, which
+follows the high range's lag (section 2.6). Three sigma at both ends needs
+the drift plus three sigma at each end inside the window of 1.0; at 300
+samples that sum is 0.25 + 0.52 + 0.37 = 1.14.
+
+Each attempt below changed every divider unit (input arrays and columns) and
+the dump diodes of lpf_rsw together, so that the ratio stays a count of
+identical units. The figures come from `signoff sim signoff/lpf.toml ac
+--corner C --at temp=T --samples N` in a copy of the project for each
+variant, extracted core; the margin is the distance of the mean to the
+nearer limit, in sigma.
+
+| Divider                           | Samples | ss_cold, -40 C: mean, sigma, least | ff_hot, 85 C: mean, sigma, greatest | Margin, cold / hot |
+|-----------------------------------|---------|------------------------------------|-------------------------------------|--------------------|
+| 0.5/4 units, 39 columns, kept     | 300     | 9.903, 0.174, 9.361                | 10.150, 0.122, 10.496               | 2.3 / 2.9 sigma    |
+| Attempt 1: 0.5/6, 39 columns      | 30      | 10.060, 0.141, 9.808               | 10.376, 0.097, 10.562               | 4.0 / 1.3 sigma    |
+| Attempt 2: 0.5/6, 38 columns      | 30      | 9.752, 0.120, 9.505                | 10.059, 0.088, 10.209               | 2.1 / 5.0 sigma    |
+| Attempt 3: 0.5/5, 39 columns      | 30      | 9.937, 0.154, 9.644                | 10.230, 0.106, 10.415               | 2.8 / 2.5 sigma    |
+| Attempt 3, more samples           | 87 / 140| 9.976, 0.167, 9.521                | 10.254, 0.122, 10.554               | 2.8 / 2.0 sigma    |
+
+Longer units cut the spread as the square root of their area, but their gate
+capacitance lengthens the high range's lag, which lifts the ratio and its
+drift (0.32 from -40 C to 85 C with 0.5/6 units against 0.25), and one
+column less moves the ratio by 2.6 %, more than the shift wanted. The 30
+samples of attempt 3 all held at both corners, but its run to 300 samples,
+stopped after 87 samples at ss_cold and 140 at ff_hot, already had 2 samples
+above 10.5 at ff_hot, 85 C: its smaller margin, 2.0 sigma, is below the
+kept design's 2.3 sigma. A 30-sample sigma is uncertain by about 13 %, so
+the 30-sample rows cannot choose between such variants. None was kept: the
+0.5/4 units stay, and fc_ratio_sampled_cold is listed as unmet with 9.444.
+Three sigma at both ends needs the high range's lag, and with it the drift,
+cut, for example by a lower-impedance drive of the gate lines, before the
+units grow. Attempt 3 also gave a range-change glitch of 0.933 mV at ss_cold,
+glitch_slow 1.052 mV and a 1 Hz offset sigma of 7.06 mV at ff_hot, 85 C
+(func, func_slow and offset benches), and a core of 397.6 um by 174.4 um that
+passed its sign-off.
+
 ## 7. Run time and bench windows
 
 A clean clone's `.ci/run` ran once in 30.5 minutes on a quiet machine and
@@ -946,7 +995,7 @@ of single runs on this machine (8 cores), read from the run logs.
 
 The model bench ran its block decks one after another, 28.6 minutes at tt on
 the loaded machine. It now starts each deck in a folder of its own with one
-ngspice thread, as many at once as the cores given, and the OTA transfer deck
+ngspice thread, seven at once (two since section 7.4), and the OTA transfer deck
 as one run a range. On a quiet machine at tt the bench took 732 to 748 s one
 deck after another and 273 s in parallel, the time of the OTA deck of the 1 Hz
 range, with every figure of its report the same to the last printed digit.
@@ -982,3 +1031,14 @@ window now starts at least ten time constants of its range at ss_cold after
 its step (low range 0.23 s, high range 23 ms, 1 Hz range 2.3 s), and each
 window's two halves must agree within 0.1 mV, or the run fails as still
 moving. The func_slow bench's windows follow the same rule.
+
+### 7.4 Model bench out of memory
+
+The first clean clone's `.ci/run` of the design of section 6.13 (commit
+df879c8) failed after 991 s: the kernel's out-of-memory killer ended three of
+the model bench's decks at tt and the droop deck at ss_cold. Cause: signoff
+runs the model bench at its three corners at once, beside its other benches,
+and each corner started seven decks, 21 ngspice processes of about 1.1 GB
+each with the extracted core (peak resident size of the small-signal, OTA and
+range-change decks, read with /usr/bin/time), on a 24 GB machine. Fix: two
+decks at once a corner, six in all.
