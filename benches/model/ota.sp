@@ -10,7 +10,9 @@ lpf model ota
 * the extracted core at -40 C jumped to false solutions (TAIL at 0.49 V,
 * 2.6 uA into VINT) at single points. INP follows a sinh of the ramp, so it
 * moves 90 mV/s at zero and 0.9 V/s at 300 mV, and the OTA's lag of 290 us
-* at most shifts the curve by 26 uV near zero.
+* at most shifts the curve by 26 uV near zero. INP first holds at -300 mV for
+* 0.1 s, unrecorded: in the 1 Hz range at ss_cold the operating point there
+* read 5.4 nA into VINT, and 0.2 ms later the transient read -8.6 pA.
 
 .include ../../spice/lpf_top.spice
 
@@ -31,7 +33,7 @@ rref   nref   ibias 10k
 cref   ibias  0    1p
 
 * bridge with 5 kOhm source, sense and VINT held
-vx     x      0    dc 0 pwl(0 -1 2 1)
+vx     x      0    dc 0 pwl(0 -1 0.1 -1 2.1 1)
 binp   insrc  0    v = lev + span * sinh(bend * v(x)) / sinh(bend)
 rin    insrc  inp  5k
 vinn   inn    0    dc {lev}
@@ -76,7 +78,7 @@ foreach rname $ranges
     reset
 
     * transfer, 300 mV either side
-    tran 20m 2 0 20m
+    tran 20m 2.1 0.1 20m
     let vid = v(inp) - v(inn)
     let iout = i(vint)
     wrdata ota_{$rname}_{$lev}.dat vid iout

@@ -535,6 +535,16 @@ to 7 % above a 10 us run of the same filter (1.428 mV against 1.333 mV at
 ss_cold on the extracted core, before the charge return of section 6.5). The
 row on the glitch judges the func bench's own figure.
 
+### 5.9 Transfer's first point at ss_cold, 1 Hz range
+
+With the four cascode units of section 6.13, the model bench stopped at
+ss_cold: the 1 Hz range's transfer at 0.70 V fell by its whole span, 5.37 nA,
+at -300 mV. Only the first point, the transient's operating point, read
+5.36 nA into VINT; 0.2 ms later the ramp read -8.6 pA and went on smoothly.
+Cause: the operating point at -300 mV is a state that the circuit leaves at
+once, as in section 5.4. Fix: INP holds at -300 mV for 0.1 s before the
+ramp, and the record starts after it.
+
 ## 6. Third range and repairs
 
 The 1 Hz range divides the pair's current ahead of the dividers by a splitter
