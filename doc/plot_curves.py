@@ -82,18 +82,18 @@ def noise_density(spec, filter_model):
     axes.legend(fontsize=7)
     finish(figure, axes, "noise_density.png")
 
-    records = []
+    lines = []
     for band in ("low", "high"):
         for f_lo in (0.01, 0.1):
             rms = model.noise_rms(filter_model, band, f_lo, NOISE_BAND[1])
-            records.append((f"noise {band} {f_lo:g} Hz to 1 kHz (uVrms: total, OTA, buffer)",
+            lines.append((f"noise {band} {f_lo:g} Hz to 1 kHz (uVrms: total, OTA, buffer)",
                             [value * 1e6 for value in rms]))
-    return records
+    return lines
 
 
 def distortion(filter_model):
     figure, (by_amplitude, by_frequency) = plt.subplots(1, 2, figsize=WIDE, dpi=100)
-    records = []
+    lines = []
     for band, label in (("low", "RANGE = 0"), ("high", "RANGE = 1")):
         frequency = THD_FREQUENCY[band]
         row = records.thd_sweep(filter_model, band, THD_AMPLITUDES, [frequency])[:, 0]
@@ -102,8 +102,8 @@ def distortion(filter_model):
         column = records.thd_sweep(filter_model, band, [THD_SWING], THD_FREQUENCIES[band])[0]
         by_frequency.loglog(THD_FREQUENCIES[band], column, marker="o", markersize=3,
                               label=f"{label}, {THD_SWING * 1e3:g} mVpp")
-        records.append((f"THD {band} against amplitude at {frequency:g} Hz (%)", list(row)))
-        records.append((f"THD {band} against frequency at {THD_SWING * 1e3:g} mVpp (%)",
+        lines.append((f"THD {band} against amplitude at {frequency:g} Hz (%)", list(row)))
+        lines.append((f"THD {band} against frequency at {THD_SWING * 1e3:g} mVpp (%)",
                         list(column)))
     by_amplitude.set_xlabel("input (mVpp about 0.55 V)")
     by_amplitude.set_ylabel("THD of OUT (%)")
@@ -112,7 +112,7 @@ def distortion(filter_model):
         axes.legend(fontsize=7)
     figure.suptitle(f"model, {TITLE}", fontsize=8)
     finish(figure, (by_amplitude, by_frequency), "thd_model.png")
-    return records
+    return lines
 
 
 def func_input(time):
@@ -148,32 +148,32 @@ def range_change(spec, filter_model):
     figure.suptitle(f"func bench, {TITLE}", fontsize=8)
     finish(figure, panels, "range_change.png")
 
-    records = []
+    lines = []
     for (source, target), change in filter_model.changes.items():
         excursion = records.range_change_glitch(filter_model, source, target)[0]
-        records.append((f"range change {source} to {target} at {change.level:.2f} V "
+        lines.append((f"range change {source} to {target} at {change.level:.2f} V "
                         "(charge fC, glitch mV)", [change.total * 1e15, excursion * 1e3]))
-    return records
+    return lines
 
 
 def settling(filter_model):
-    records = []
+    lines = []
     for band in ("slow", "low", "high"):
         times = [records.settling_time(filter_model, band, *SPAN),
                  records.settling_time(filter_model, band, *reversed(SPAN))]
-        records.append((f"settling {band} to 1 mV, 0.40 to 0.70 and back (ms)",
+        lines.append((f"settling {band} to 1 mV, 0.40 to 0.70 and back (ms)",
                         [value * 1e3 for value in times]))
-    return records
+    return lines
 
 
 def main(spec):
     filter_model = blocks.read_blocks(spec / "model" / "tt")
     frequency_response(spec, filter_model)
-    records = noise_density(spec, filter_model)
-    records += distortion(filter_model)
-    records += range_change(spec, filter_model)
-    records += settling(filter_model)
-    for name, values in records:
+    lines = noise_density(spec, filter_model)
+    lines += distortion(filter_model)
+    lines += range_change(spec, filter_model)
+    lines += settling(filter_model)
+    for name, values in lines:
         print(f"{name}: " + ", ".join(f"{value:.4g}" for value in values))
 
 

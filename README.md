@@ -54,7 +54,8 @@ The pins of lpf_top are given below.
 ## 2. Results
 
 Every figure below comes from one whole run of `signoff run signoff/lpf.toml`
-with the extracted lpf_core in place. The other blocks are simulated from their
+with the extracted lpf_core in place, the one inside the clean clone's
+`.ci/run` of commit dd21457. The other blocks are simulated from their
 xschem netlists with estimated wire loads between blocks. Worst is the worst
 over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 -40 C, 27 C and 85 C at each.
@@ -62,39 +63,42 @@ over the corners tt, ss_cold and ff_hot, and for the corner rows also over
 | Row                                   | Limit         | tt, 27 C | Worst | Unit  | Status                |
 |---------------------------------------|---------------|----------|-------|-------|-----------------------|
 | Low-range corner                      | 6 to 16       | 9.78     | 7.10  | Hz    | met, extracted core   |
-| High-range corner                     | 60 to 160     | 97.8     | 70.3  | Hz    | met, extracted core   |
-| 1 Hz range corner                     | 0.6 to 1.6    | 0.978    | 0.710 | Hz    | met, extracted core   |
-| High-to-low corner ratio              | 9.5 to 10.5   | 10.00    | 9.89, 10.15 |  | met, extracted core   |
-| Low-to-1 Hz corner ratio              | 9.5 to 10.5   | 10.00    | 10.27 |       | met, extracted core   |
-| High-to-low ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.83, 10.21 | | met, extracted core  |
-| High-to-low ratio, 30 samples, ss_cold at -40 C | 9.5 to 10.5 |   | 9.70, 10.15 | | met, extracted core |
-| High-to-low ratio, 30 samples, ff_hot at 85 C | 9.5 to 10.5 |     | 10.01, 10.34 | | met, extracted core |
-| Low-to-1 Hz ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.77, 10.15 | | met, extracted core  |
-| Offset sigma, low range (30 samples)  | 5             | 2.12     |       | mV    | met, extracted core   |
-| Offset sigma, high range              | 5             | 1.60     |       | mV    | met, extracted core   |
-| Offset sigma, 1 Hz range              | 5             | 2.40     |       | mV    | met, extracted core   |
-| Offset sigma, 1 Hz range, ff_hot, 85 C | 5            |          | 7.50  | mV    | missed, listed in signoff/pending |
+| High-range corner                     | 60 to 160     | 97.9     | 70.4  | Hz    | met, extracted core   |
+| 1 Hz range corner                     | 0.6 to 1.6    | 0.996    | 0.723 | Hz    | met, extracted core   |
+| High-to-low corner ratio              | 9.5 to 10.5   | 10.01    | 9.91, 10.15 |  | met, extracted core   |
+| Low-to-1 Hz corner ratio              | 9.5 to 10.5   | 9.82     | 9.78, 10.07 |  | met, extracted core   |
+| High-to-low ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.63, 10.21 | | met, extracted core  |
+| High-to-low ratio, 30 samples, ss_cold at -40 C | 9.5 to 10.5 |   | 9.44, 10.13 | | missed, listed in signoff/pending |
+| High-to-low ratio, 30 samples, ff_hot at 85 C | 9.5 to 10.5 |     | 9.82, 10.32 | | met, extracted core |
+| Low-to-1 Hz ratio, 30 samples, tt     | 9.5 to 10.5   |          | 9.65, 9.97 | | met, extracted core   |
+| Low-to-1 Hz ratio, 30 samples, ss_cold at -40 C | 9.5 to 10.5 |   | 9.66, 10.01 | | met, extracted core |
+| Low-to-1 Hz ratio, 30 samples, ff_hot at 85 C | 9.5 to 10.5 |     | 9.89, 10.35 | | met, extracted core |
+| Offset sigma, low range (30 samples)  | 5             | 2.34     |       | mV    | met, extracted core   |
+| Offset sigma, high range              | 5             | 1.95     |       | mV    | met, extracted core   |
+| Offset sigma, 1 Hz range              | 5             | 2.81     |       | mV    | met, extracted core   |
+| Offset sigma, 1 Hz range, ff_hot, 85 C | 5            |          | 7.26  | mV    | missed, listed in signoff/pending |
 | THD, 300 mVpp at 20 Hz, high range    | 1             | 0.21     | 0.40  | %     | met, extracted core   |
-| Noise, 0.1 Hz to 1 kHz, low range     | 80            | 44.5     | 49.4  | uVrms | met, extracted core   |
-| Noise, 0.1 Hz to 1 kHz, 1 Hz range    | 80            | 43.7     | 69.1  | uVrms | met, extracted core   |
-| Supply current with IBIAS             | 3             | 0.75     |       | uA    | met, extracted core   |
-| Track error at tt, low and high       | 5             | 0.15     |       | mV    | met, extracted core   |
-| Track error, every corner             | 10            | 0.15     | 0.31  | mV    | met, extracted core   |
-| Track error at tt, 1 Hz range         | 5             | 0.35     |       | mV    | met, extracted core   |
-| Track error, 1 Hz range, every corner | 10            | 0.35     | 1.48  | mV    | met, extracted core   |
-| Range-change glitch                   | 1             | 0.61     | 0.95  | mV    | met, extracted core   |
-| Supply rejection, 50 Hz, three ranges | 60 minimum    | 67.6     | 66.6  | dB    | met, extracted core   |
+| Noise, 0.1 Hz to 1 kHz, low range     | 80            | 44.5     | 49.0  | uVrms | met, extracted core   |
+| Noise, 0.1 Hz to 1 kHz, 1 Hz range    | 80            | 43.6     | 63.9  | uVrms | met, extracted core   |
+| Supply current with IBIAS             | 3             | 0.76     |       | uA    | met, extracted core   |
+| Track error at tt, low and high       | 5             | 0.12     |       | mV    | met, extracted core   |
+| Track error, every corner             | 10            | 0.12     | 0.23  | mV    | met, extracted core   |
+| Track error at tt, 1 Hz range         | 5             | 0.20     |       | mV    | met, extracted core   |
+| Track error, 1 Hz range, every corner | 10            | 0.20     | 1.03  | mV    | met, extracted core   |
+| Range-change glitch                   | 1             | 0.58     | 0.94  | mV    | met, extracted core   |
+| SLOW-change glitch                    | 1             | 0.94     | 1.04  | mV    | missed, listed in signoff/pending |
+| Supply rejection, 50 Hz, three ranges | 60 minimum    | 73.9     | 72.7  | dB    | met, extracted core   |
 | Buffer phase margin                   | 45 minimum    | 71.5     | 68.5  | deg   | met, extracted core   |
-| Filter loop phase margin              | 45 minimum    | 86.8     | 86.3  | deg   | met, extracted core   |
+| Filter loop phase margin              | 45 minimum    | 86.8     | 86.4  | deg   | met, extracted core   |
 | Filter loop phase margin, 1 Hz range  | 45 minimum    | 89.0     | 89.0  | deg   | met, extracted core   |
-| Pair inversion coefficient            | 0.1 minimum   | 0.111    |       |       | met, extracted core   |
+| Pair inversion coefficient            | 0.1 minimum   | 0.109    |       |       | met, extracted core   |
 | Gm at IN 0.70 V over 0.55 V, ss_cold  | 0.95 minimum  |          | 0.977 |       | met, extracted core   |
-| Model corner against transistors      | 5             | 0.59     | 0.66  | %     | met, model            |
-| Model noise against the noise deck    | 10            | 0.29     | 0.57  | %     | met, model            |
-| Stretch: offset sigma, low range      | 3             | 2.12     |       | mV    | met, extracted core   |
-| Stretch: offset sigma, high range     | 3             | 1.60     |       | mV    | met, extracted core   |
-| Stretch: systematic offset at 85 C    | 2             | 0.22     | 0.27  | mV    | met, extracted core   |
-| Stretch: 1 Hz systematic offset at 85 C | 2           | 0.95     | 1.27  | mV    | met, extracted core   |
+| Model corner against transistors      | 5             | 0.52     | 0.58  | %     | met, model            |
+| Model noise against the noise deck    | 10            | 0.33     | 0.60  | %     | met, model            |
+| Stretch: offset sigma, low range      | 3             | 2.34     |       | mV    | met, extracted core   |
+| Stretch: offset sigma, high range     | 3             | 1.95     |       | mV    | met, extracted core   |
+| Stretch: systematic offset at 85 C    | 2             | 0.15     | 0.19  | mV    | met, extracted core   |
+| Stretch: 1 Hz systematic offset at 85 C | 2           | 0.64     | 0.88  | mV    | met, extracted core   |
 | Stretch: Gm at IN 0.75 V over 0.55 V  | 0.95 minimum  |          | 0.883 |       | missed (stretch)      |
 
 Every row after the specification's own seven and the main function is a row
@@ -120,8 +124,8 @@ that the model bench makes at each corner of the sign-off run: the OTA's
 transfer at three input levels in each range, its output conductance, offset
 current and lag, the integrating capacitance with its loads, the noise
 densities of the OTA and the buffer, and the charge that a range change
-injects at VINT. Its corner lies within 0.66 % of the transistors' at every
-corner and range, its range-change glitch within 4.5 % of a fine-step run of
+injects at VINT. Its corner lies within 0.58 % of the transistors' at every
+corner and range, its range-change glitch within 5.2 % of a fine-step run of
 the whole filter, and it gives the long records (noise to 10 mHz, THD against
 amplitude and frequency, settling and the range change) that the benches
 can't hold.
@@ -146,8 +150,10 @@ make test         # pytest, signoff run on each configuration, pending list
 
 Both install the Python packages of requirements.txt (numpy, scipy, pytest)
 first. CI runs `bash .ci/run`, which installs the Debian packages it needs and
-then runs `make test`. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one
-bench while designing. Every bench's post step (benches/post_op.py) fails a run
+then runs `make test`. A clean clone's `.ci/run` with an empty HOME passed in
+19.6 minutes (1,173 s) on this machine's 8 cores at commit dd21457.
+`signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench while
+designing. Every bench's post step (benches/post_op.py) fails a run
 whose operating point came from ngspice's transient fallback.
 
 The targets below are run by hand and never by CI.

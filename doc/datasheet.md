@@ -43,7 +43,7 @@ leaves room for the rise that leakage gives the ratio at 85 C.
 Output cascodes of nfet_01v8 units hold the column drains of both sides at the
 same voltage, about 0.2 V, below a bias made in lpf_bias. The PMOS mirror's
 gate node follows VDD, and the cascodes keep the core's wiring and junction
-capacitance off it, which lifts the supply rejection from 36 dB to 67 dB, and
+capacitance off it, which lifts the supply rejection from 36 dB to at least 72 dB, and
 the equal drain voltages cut the systematic offset at 85 C. A 55 fF
 capacitor from the right gate line to the right cascode's source returns the
 charge that the mirror's gates take at a range change.
@@ -92,7 +92,8 @@ The ranges follow from the two range pins as below.
 ## 4. Electrical characteristics
 
 The figures below come from one whole run of `signoff run signoff/lpf.toml`
-(the sign-off run), with the extracted lpf_core in place. The other blocks are
+(the sign-off run, inside the clean clone's `.ci/run` of commit dd21457), with
+the extracted lpf_core in place. The other blocks are
 simulated from their xschem netlists, with estimated wire loads between
 blocks. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high
 resistors and capacitors, and ff at 1.98 V and 85 C with low ones. The fc rows
@@ -106,44 +107,54 @@ each figure: "extracted" is a transistor run with the extracted core, and
 |---------------------------------------------|----------------|---------|--------|------------------|-------|-----------|
 | Low-range corner, IN 0.40 to 0.70 V         | 6 to 16        | 9.78    | 7.10   | ss_cold, -40 C   | Hz    | extracted |
 |                                             |                |         | 11.44  | ff_hot, 27 C     | Hz    | extracted |
-| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 97.8    | 70.3   | ss_cold, -40 C   | Hz    | extracted |
-|                                             |                |         | 114.9  | ff_hot, 27 C     | Hz    | extracted |
-| 1 Hz range corner, IN 0.40 to 0.70 V        | 0.6 to 1.6     | 0.978   | 0.710  | ss_cold, -40 C   | Hz    | extracted |
-|                                             |                |         | 1.143  | ff_hot, 27 C     | Hz    | extracted |
-| High-to-low corner ratio                    | 9.5 to 10.5    | 10.00   | 9.89   | ss_cold, -40 C   |       | extracted |
+| High-range corner, IN 0.40 to 0.70 V        | 60 to 160      | 97.9    | 70.4   | ss_cold, -40 C   | Hz    | extracted |
+|                                             |                |         | 115.0  | ff_hot, 27 C     | Hz    | extracted |
+| 1 Hz range corner, IN 0.40 to 0.70 V        | 0.6 to 1.6     | 0.996   | 0.723  | ss_cold, -40 C   | Hz    | extracted |
+|                                             |                |         | 1.164  | ff_hot, 27 C     | Hz    | extracted |
+| High-to-low corner ratio                    | 9.5 to 10.5    | 10.01   | 9.91   | ss_cold, -40 C   |       | extracted |
 |                                             |                |         | 10.15  | ff_hot, 85 C     |       | extracted |
-| Low-to-1 Hz corner ratio                    | 9.5 to 10.5    | 10.00   | 9.97   | ss_cold, 85 C    |       | extracted |
-|                                             |                |         | 10.27  | ff_hot, 85 C     |       | extracted |
-| High-to-low ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.83   | tt               |       | extracted |
-|                                             |                |         | 10.34  | ff_hot, 85 C     |       | extracted |
-| Low-to-1 Hz ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.77   | tt               |       | extracted |
-|                                             |                |         | 10.15  | tt               |       | extracted |
-| Offset sigma, low range                     | 5 (stretch 3)  | 2.12    |        | tt               | mV    | extracted |
-| Offset sigma, high range                    | 5 (stretch 3)  | 1.60    |        | tt               | mV    | extracted |
-| Offset sigma, 1 Hz range                    | 5              | 2.40    | 7.50   | ff_hot, 85 C     | mV    | extracted |
-| Systematic offset at 85 C (stretch)         | 2              | 0.22    | 0.27   | ff_hot, 85 C     | mV    | extracted |
-| Systematic offset at 85 C, 1 Hz (stretch)   | 2              | 0.95    | 1.27   | ff_hot, 85 C     | mV    | extracted |
+| Low-to-1 Hz corner ratio                    | 9.5 to 10.5    | 9.82    | 9.78   | ss_cold, 85 C    |       | extracted |
+|                                             |                |         | 10.07  | ff_hot, 85 C     |       | extracted |
+| High-to-low ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.63   | tt               |       | extracted |
+|                                             |                |         | 10.21  | tt               |       | extracted |
+|                                             |                |         | 9.44   | ss_cold, -40 C   |       | extracted |
+|                                             |                |         | 10.32  | ff_hot, 85 C     |       | extracted |
+| Low-to-1 Hz ratio, 30 mismatch samples      | 9.5 to 10.5    |         | 9.65   | tt               |       | extracted |
+|                                             |                |         | 9.97   | tt               |       | extracted |
+|                                             |                |         | 9.66   | ss_cold, -40 C   |       | extracted |
+|                                             |                |         | 10.35  | ff_hot, 85 C     |       | extracted |
+| Offset sigma, low range                     | 5 (stretch 3)  | 2.34    |        | tt               | mV    | extracted |
+| Offset sigma, high range                    | 5 (stretch 3)  | 1.95    |        | tt               | mV    | extracted |
+| Offset sigma, 1 Hz range                    | 5              | 2.81    | 7.26   | ff_hot, 85 C     | mV    | extracted |
+| Systematic offset at 85 C (stretch)         | 2              | 0.15    | 0.19   | ff_hot, 85 C     | mV    | extracted |
+| Systematic offset at 85 C, 1 Hz (stretch)   | 2              | 0.64    | 0.88   | ff_hot, 85 C     | mV    | extracted |
 | THD, 300 mVpp at 20 Hz, high range          | 1              | 0.21    | 0.40   | ss_cold          | %     | extracted |
-| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.5    | 49.4   | ff_hot           | uVrms | extracted |
-| Output noise, 0.1 Hz to 1 kHz, 1 Hz range   | 80             | 43.7    | 69.1   | ff_hot           | uVrms | extracted |
-| Supply current with IBIAS, any range        | 3              | 0.75    |        | tt               | uA    | extracted |
-| Settled track error, low and high ranges    | 5 tt, 10 all   | 0.15    | 0.31   | ff_hot           | mV    | extracted |
-| Settled track error, 1 Hz range             | 5 tt, 10 all   | 0.35    | 1.48   | ff_hot           | mV    | extracted |
-| Range-change glitch, low and high ranges    | 1              | 0.61    | 0.95   | ss_cold          | mV    | extracted |
-| Supply rejection at 50 Hz, three ranges     | 60 minimum     | 67.6    | 66.6   | ff_hot           | dB    | extracted |
+| Output noise, 0.1 Hz to 1 kHz, low range    | 80             | 44.5    | 49.0   | ff_hot           | uVrms | extracted |
+| Output noise, 0.1 Hz to 1 kHz, 1 Hz range   | 80             | 43.6    | 63.9   | ff_hot           | uVrms | extracted |
+| Supply current with IBIAS, any range        | 3              | 0.76    |        | tt               | uA    | extracted |
+| Settled track error, low and high ranges    | 5 tt, 10 all   | 0.12    | 0.23   | ff_hot           | mV    | extracted |
+| Settled track error, 1 Hz range             | 5 tt, 10 all   | 0.20    | 1.03   | ff_hot           | mV    | extracted |
+| Range-change glitch, low and high ranges    | 1              | 0.58    | 0.94   | ff_hot           | mV    | extracted |
+| SLOW-change glitch, four changes            | 1              | 0.94    | 1.04   | ss_cold          | mV    | extracted |
+| Supply rejection at 50 Hz, three ranges     | 60 minimum     | 73.9    | 72.7   | ss_cold          | dB    | extracted |
 | Buffer phase margin into 10 pF              | 45 minimum     | 71.5    | 68.5   | ff_hot           | deg   | extracted |
-| Filter loop phase margin, low and high      | 45 minimum     | 86.8    | 86.3   | ff_hot           | deg   | extracted |
+| Filter loop phase margin, low and high      | 45 minimum     | 86.8    | 86.4   | ff_hot           | deg   | extracted |
 | Filter loop phase margin, 1 Hz range        | 45 minimum     | 89.0    | 89.0   | tt               | deg   | extracted |
-| Pair inversion coefficient, IN 0.55 V       | 0.1 minimum    | 0.111   |        | tt               |       | extracted |
+| Pair inversion coefficient, IN 0.55 V       | 0.1 minimum    | 0.109   |        | tt               |       | extracted |
 | Gm at IN 0.70 V over Gm at 0.55 V           | 0.95 minimum   |         | 0.977  | ss_cold          |       | extracted |
 | Gm at IN 0.75 V over Gm at 0.55 V (stretch) | 0.95 minimum   |         | 0.883  | ss_cold          |       | extracted |
-| Model corner against the transistors'       | 5              | 0.59    | 0.66   | ff_hot           | %     | model     |
-| Model noise against the noise deck          | 10             | 0.29    | 0.57   | ff_hot           | %     | model     |
+| Model corner against the transistors'       | 5              | 0.52    | 0.58   | ff_hot           | %     | model     |
+| Model noise against the noise deck          | 10             | 0.33    | 0.60   | ff_hot           | %     | model     |
 
 The 1 Hz range's offset sigma at ff_hot, 85 C misses its 5 mV row of the
 project's own and is listed as unmet, because the PMOS mirror's mismatch acts
-on about 30 pA of drain leakage there against a transconductance of 0.12 nS
-(design notes, section 6.10). At tt its sigma is 2.40 mV. The stretch row on
+on the idle columns' and cascodes' drain leakage there against a
+transconductance of 0.12 nS (design notes, section 6.10). At tt its sigma is
+2.81 mV. The high-to-low ratio's 30 samples at ss_cold, -40 C miss 9.5 by
+one sample (9.44); 300 samples there put the mean 2.3 sigma above 9.5, with
+3 of 300 below it (design notes, sections 6.14 and 6.15). The SLOW-change
+glitch misses 1 mV at ss_cold (design notes, section 6.12). Both are listed
+as unmet. The stretch row on
 Gm at 0.75 V, 50 mV above the span, is missed because the tail source leaves
 saturation there. The model rows are the larger error over the three ranges
 and the input levels 0.40, 0.55 and 0.70 V. The glitch is the larger excursion
@@ -163,23 +174,23 @@ span and is the slower of the rising and the falling step.
 
 | Figure                                      | tt     | ss_cold | ff_hot | Unit | Source    |
 |---------------------------------------------|--------|---------|--------|------|-----------|
-| Power-up to 1 mV, high range, IN 0.55 V     | 18.3   | 23.9    | 15.6   | ms   | extracted |
-| Full-span step to 1 mV, high range          | 12.22  | 16.39   | 10.46  | ms   | extracted |
-| Full-span step to 1 mV, high range          | 12.16  | 16.44   | 10.38  | ms   | model     |
-| Full-span step to 1 mV, low range           | 119.3  | 160.3   | 102.7  | ms   | model     |
-| Full-span step to 1 mV, 1 Hz range          | 1189   | 1605    | 1076   | ms   | model     |
+| Power-up to 1 mV, high range, IN 0.55 V     | 18.4   | 24.0    | 15.7   | ms   | extracted |
+| Full-span step to 1 mV, high range          | 12.22  | 16.37   | 10.51  | ms   | extracted |
+| Full-span step to 1 mV, high range          | 12.14  | 16.40   | 10.41  | ms   | model     |
+| Full-span step to 1 mV, low range           | 119.2  | 160.2   | 102.9  | ms   | model     |
+| Full-span step to 1 mV, 1 Hz range          | 1166   | 1573    | 1053   | ms   | model     |
 
 The func bench holds no full-span step in the low range, because its record
 would be ten times longer. A range change leaves OUT with a glitch of at most
-0.95 mV that decays with the new range's time constant (section 7). The model
+0.94 mV that decays with the new range's time constant (section 7). The model
 bench measures the charge that each range change injects at VINT, with VINT
 held, and the model adds it after each change. The table below compares the
 model's glitch with a 10 us-step run of the whole filter in the model bench.
 
 | Range change          | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors | Unit |
 |-----------------------|----------|----------------|---------------|---------------------|--------------|--------------------|------|
-| High to low, IN 0.70 V| 0.620    | 0.594          | 0.930         | 0.949               | 0.910        | 0.905              | mV   |
-| Low to high, IN 0.40 V| 0.541    | 0.548          | 0.340         | 0.354               | 0.847        | 0.857              | mV   |
+| High to low, IN 0.70 V| 0.612    | 0.582          | 0.921         | 0.946               | 0.953        | 0.937              | mV   |
+| Low to high, IN 0.40 V| 0.531    | 0.536          | 0.339         | 0.352               | 0.879        | 0.886              | mV   |
 
 ## 6. Model of errors and noise
 
@@ -196,27 +207,27 @@ below gives its parameters at 0.55 V.
 
 | Parameter                       | tt       | ss_cold  | ff_hot   | Unit |
 |---------------------------------|----------|----------|----------|------|
-| Gm, low range                   | 1.214    | 1.020    | 1.232    | nS   |
-| Gm, high range                  | 11.71    | 9.82     | 11.91    | nS   |
-| Gm, 1 Hz range                  | 0.1221   | 0.1023   | 0.1214   | nS   |
-| g_o, low range                  | 0.23     | 0.27     | 0.33     | pS   |
-| g_o, 1 Hz range                 | 0.054    | 0.057    | 0.170    | pS   |
-| Lag, low range                  | 374      | 380      | 265      | us   |
-| Lag, high range                 | 93       | 94       | 93       | us   |
-| Lag, 1 Hz range                 | 3022     | 3044     | 684      | us   |
-| C_INT with the loads on VINT    | 20.29    | 22.79    | 17.92    | pF   |
-| Model corner, low range         | 9.75     | 7.25     | 11.15    | Hz   |
-| Model corner, high range        | 97.12    | 71.52    | 112.67   | Hz   |
-| Model corner, 1 Hz range        | 0.976    | 0.725    | 1.085    | Hz   |
-| Systematic offset, low range    | 0.10     | 0.05     | 0.27     | mV   |
-| Systematic offset, 1 Hz range   | 0.28     | 0.16     | 1.27     | mV   |
-| Model noise, 0.1 Hz to 1 kHz    | 44.63    | 41.79    | 49.64    | uVrms|
-| Model THD, 300 mVpp, 20 Hz, high| 0.201    | 0.400    | 0.132    | %    |
+| Gm, low range                   | 1.216    | 1.021    | 1.229    | nS   |
+| Gm, high range                  | 11.74    | 9.85     | 11.89    | nS   |
+| Gm, 1 Hz range                  | 0.1247   | 0.1045   | 0.1237   | nS   |
+| g_o, low range                  | 0.21     | 0.24     | 0.28     | pS   |
+| g_o, 1 Hz range                 | 0.032    | 0.033    | 0.123    | pS   |
+| Lag, low range                  | 365      | 369      | 271      | us   |
+| Lag, high range                 | 92       | 93       | 93       | us   |
+| Lag, 1 Hz range                 | 2921     | 2925     | 734      | us   |
+| C_INT with the loads on VINT    | 20.28    | 22.78    | 17.92    | pF   |
+| Model corner, low range         | 9.75     | 7.26     | 11.13    | Hz   |
+| Model corner, high range        | 97.32    | 71.73    | 112.48   | Hz   |
+| Model corner, 1 Hz range        | 0.997    | 0.740    | 1.105    | Hz   |
+| Systematic offset, low range    | 0.09     | 0.05     | 0.19     | mV   |
+| Systematic offset, 1 Hz range   | 0.16     | 0.09     | 0.88     | mV   |
+| Model noise, 0.1 Hz to 1 kHz    | 44.65    | 41.80    | 49.25    | uVrms|
+| Model THD, 300 mVpp, 20 Hz, high| 0.200    | 0.398    | 0.133    | %    |
 
-The model's corner lies within 0.66 % of the transistors' at every corner,
-range and input level, and its noise within 0.57 % of the noise deck. Its THD
-at 300 mVpp and 20 Hz is within 0.008 percentage points of the thd bench at
-each corner (0.208 %, 0.396 % and 0.135 % on transistors). The lag is
+The model's corner lies within 0.58 % of the transistors' at every corner,
+range and input level, and its noise within 0.60 % of the noise deck. Its THD
+at 300 mVpp and 20 Hz is within 0.011 percentage points of the thd bench at
+each corner (0.211 %, 0.398 % and 0.142 % on transistors). The lag is
 measured as the phase of the OTA's current at the range's nominal corner, and
 leaving it out put the high corner 5 % low (design notes, section 5.1). In the
 1 Hz range at 85 C the output conductance, from drain leakage, is a larger
@@ -229,10 +240,10 @@ parts.
 
 | Band, range              | Total | OTA through H | Buffer through 1 - H | Unit  |
 |--------------------------|-------|---------------|----------------------|-------|
-| 0.1 Hz to 1 kHz, low     | 44.63 | 26.66         | 35.79                | uVrms |
-| 10 mHz to 1 kHz, low     | 45.62 | 28.28         | 35.79                | uVrms |
-| 0.1 Hz to 1 kHz, high    | 39.92 | 26.75         | 29.63                | uVrms |
-| 10 mHz to 1 kHz, high    | 40.73 | 27.94         | 29.63                | uVrms |
+| 0.1 Hz to 1 kHz, low     | 44.65 | 26.70         | 35.78                | uVrms |
+| 10 mHz to 1 kHz, low     | 45.63 | 28.32         | 35.78                | uVrms |
+| 0.1 Hz to 1 kHz, high    | 39.93 | 26.78         | 29.62                | uVrms |
+| 10 mHz to 1 kHz, high    | 40.73 | 27.96         | 29.62                | uVrms |
 
 The THD of a sine about 0.55 V grows as the square of its amplitude, and
 reaches 0.18 % at 300 mVpp and 2 Hz in the low range and 0.20 % at 20 Hz in

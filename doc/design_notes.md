@@ -1051,4 +1051,6 @@ runs the model bench at its three corners at once, beside its other benches,
 and each corner started seven decks, 21 ngspice processes of about 1.1 GB
 each with the extracted core (peak resident size of the small-signal, OTA and
 range-change decks, read with /usr/bin/time), on a 24 GB machine. Fix: two
-decks at once a corner, six in all.
+decks at once a corner, six in all. The next clean clone's run stopped at
+the model bench's transfer at ss_cold (section 5.9), and the clean clone's
+`.ci/run` of commit dd21457, with an empty HOME, then passed in 1,173 s.
