@@ -228,10 +228,10 @@ that covers it. The self-check's findings are kept with the self-check.
        sigma near 11 %, so the ratio to the low range misses 9.5 to 10.5 on
        about half of parts, and a dump at VSS moves the split by DIBL.
      - blocks the 1 Hz range
-     - Forty pfet_01v8 2/8 units a side, four always on DL or DR (64 um2),
-       36 switched in lpf_rsw to DL or to a dump diode of the input array's
-       current density, within 15 mV of DL. The switches sit at the
-       splitter's drains.
+     - 49 pfet_01v8 2/8 units a side, five always on DL or DR (80 um2),
+       44 switched in lpf_rsw to DL or to a dump diode within 2 % of the
+       input array's current density, within 15 mV of DL. The switches
+       sit at the splitter's drains.
      - fc_ratio_slow at every corner and temperature; fc_ratio_slow_sampled
        (30 samples); offset_sigma_slow; the splitter fault
    * - R18
