@@ -229,7 +229,7 @@ that covers it. The self-check's findings are kept with the self-check.
        about half of parts, and a dump at VSS moves the split by DIBL.
      - blocks the 1 Hz range
      - 49 pfet_01v8 2/8 units a side, five always on DL or DR (80 um2),
-       44 switched in lpf_rsw to DL or to a dump diode within 2 % of the
+       44 switched in lpf_rsw to DL or to a dump diode 2.2 % below the
        input array's current density, within 15 mV of DL. The switches
        sit at the splitter's drains.
      - fc_ratio_slow at every corner and temperature; fc_ratio_slow_sampled

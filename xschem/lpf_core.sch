@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=TAIL}
 
 T {current splitter, 49 pfet 2/8 units a side in the pair's n-well
 gates on VSS hold the pair drains PL, PR near 0.8 V
-five units always feed DL or DR, 80 um2 of gate for under 1 mV of offset
+five units always feed DL or DR, 80 um2 of gate, near 1 mV of offset (estimate)
 the other 44 reach DL or DR through lpf_rsw, or its dump in the 1 Hz range
 5 of 49, not 1 of 10, centres the 1 Hz ratio's rise at 85 C
 L=8 keeps the split within 0.1 % for the dump's voltage} 700 -660 0 0 0.3 0.3 {}

@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=or_[2:0],VINT}
 C {lab_pin.sym} 320 -260 0 1 {name=l8 lab=VDD}
 
 T {cascodes, four 0.5/4 units a side, gates on VCN
-four, not sixteen, for a quarter of the junction leakage at 85 C
+four, not sixteen: a quarter of the cascodes' own junction leakage
 OL follows VDD through the diode stack, so the core's drains sit
 on OLC and VCR instead, both near 0.2 V, where their capacitance
 carries no supply ripple and both sides see equal drain voltages} 0 -40 0 0 0.3 0.3 {}

@@ -266,5 +266,5 @@ T {join, on but in the 1 Hz range
 nearly zero V_DS when off} 0 1480 0 0 0.3 0.3 {}
 T {dump, on in the 1 Hz range} 560 1480 0 0 0.3 0.3 {}
 T {dump diode, 504/4 against the 56/4 on DL
-current density within 2 % in the 1 Hz range
+current density 2.2 % below DL's in the 1 Hz range
 holds the dump within 15 mV of DL} 1120 1480 0 0 0.3 0.3 {}

@@ -93,6 +93,6 @@ for k, (side, d, s_, dump) in enumerate([("L", "DL", "SL", "DML"), ("R", "DR", "
     mos(f"MDM{side}[13:0]", 1180 + 240 * k, 1400, dump, dump, "VSS", 36, 4, 8)
 text(0, 1480, "join, on but in the 1 Hz range\nnearly zero V_DS when off")
 text(560, 1480, "dump, on in the 1 Hz range")
-text(1120, 1480, "dump diode, 504/4 against the 56/4 on DL\ncurrent density within 2 % in the 1 Hz range\nholds the dump within 15 mV of DL")
+text(1120, 1480, "dump diode, 504/4 against the 56/4 on DL\ncurrent density 2.2 % below DL's in the 1 Hz range\nholds the dump within 15 mV of DL")
 
 Path(__file__).resolve().parents[1].joinpath("lpf_rsw.sch").write_text("\n".join(out) + "\n")

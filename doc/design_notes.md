@@ -875,7 +875,7 @@ failed.
 
 Attempt 1: five of 49 splitter units a side on DL and DR instead of four of
 forty, a count of 9.8 rather than 10, which centres the leakage's rise at
-85 C (section 6.2). The dump diodes were kept at 504/4, within 2 % of the
+85 C (section 6.2). The dump diodes were kept at 504/4, 2.2 % below the
 input array's current density in the 1 Hz range. The nominal ratio fell to
 10.06 at ff_hot, 85 C and 9.83 at ss_cold, -40 C, but the samples at 85 C
 spread further: mean 10.197, sigma 0.192, greatest 10.730, 6 of 90 outside.
@@ -894,8 +894,13 @@ a fifth to TAIL's well capacitance, which the converter's kickback acts on.
 
 Attempt 2, kept: four cascode units a side instead of sixteen, with the
 cascode bias's diode current raised fourfold to 8.8 nA (36 2/4 units from
-PB), so that the cascodes' sources keep their voltage. The cascodes'
-junctions carried about a quarter of the mirror's leakage current at 85 C.
+PB), so that the cascodes' sources keep their voltage. The review's sense
+sources gave the sixteen cascode units' junctions 10.2 pA of the mirror's
+43.4 pA at ff_hot, 85 C in the 1 Hz range (Design review of the lpf plan,
+section 6); that share was not measured again here. An operating point at
+tt, IN 0.55 V, on the clean clone's run folder of commit dd21457 gave the
+cascodes' sources at 0.21 V (low range), 0.14 V (high) and 0.28 V (1 Hz),
+and the dump 3.5 mV above DL in the 1 Hz range.
 The 1 Hz offset sigma at ff_hot, 85 C fell from 9.32 mV to 7.26 mV (offset
 bench, 30 samples; the change of device count draws new samples). The table
 below gives the ratio rows of the kept design.
@@ -1050,7 +1055,8 @@ the model bench's decks at tt and the droop deck at ss_cold. Cause: signoff
 runs the model bench at its three corners at once, beside its other benches,
 and each corner started seven decks, 21 ngspice processes of about 1.1 GB
 each with the extracted core (peak resident size of the small-signal, OTA and
-range-change decks, read with /usr/bin/time), on a 24 GB machine. Fix: two
+range-change charge decks in their first 100 s, read with /usr/bin/time), on
+a 24 GB machine. Fix: two
 decks at once a corner, six in all. The next clean clone's run stopped at
 the model bench's transfer at ss_cold (section 5.9), and the clean clone's
 `.ci/run` of commit dd21457, with an empty HOME, then passed in 1,173 s.
