@@ -492,11 +492,17 @@ proc draw_block {rows ytop} {
 }
 
 # ---- Pair and splitter -----------------------------------------------------
-# one n-well on TAIL, the pair row on top
+# The pair's n-well on TAIL holds the pair row alone. The splitter rows sit in
+# an n-well of their own on VDD below it, because their 98 units in TAIL's
+# well load TAIL with about 2 pF, which OUT's kick from the converter charges
+# through the pair.
 
-set nwrows [concat [list $pairrow] $splitrows]
 set nw_top 0.0
-lassign [draw_block $nwrows $nw_top] nwx nw_bot ntaps
+lassign [draw_block [list $pairrow] $nw_top] pairwx pair_bot ptaps_pair
+set split_top [expr {$pair_bot - 2 * $MARGIN - $BLOCK_GAP}]
+lassign [draw_block $splitrows $split_top] splitx nw_bot ntaps
+set nwx [list [expr {min([lindex $pairwx 0], [lindex $splitx 0])}] \
+              [expr {max([lindex $pairwx 1], [lindex $splitx 1])}]]
 set pairx [list [expr {1e9}] [expr {-1e9}]]
 foreach key [array names TX pair,IN*] {
     foreach x $TX($key) {
@@ -539,13 +545,18 @@ proc tap_strip {diff cont half ty} {
     via1 $x2 $ty
 }
 
-# n-well ring on TAIL around the pair and splitter; its n-well covers them
+# n-well rings, TAIL around the pair and VDD around the splitter
+# Both rings are as wide as the splitter rows, so that the PL and PR spines
+# run straight down inside both.
 set nw_half [expr {max(-[lindex $nwx 0], [lindex $nwx 1])}]
 set phw [expr {$nw_half + $MARGIN}]
 set nring_x [expr {2 * $phw}]
-set nring_h [expr {$nw_top - $nw_bot + 2 * $MARGIN}]
-set nring_y [expr {($nw_top + $nw_bot) / 2.0}]
-ring lpf_core_ntap $nring_x $nring_h nsd nsc nwell 0 $nring_y
+set tring_h [expr {$nw_top - $pair_bot + 2 * $MARGIN}]
+set tring_y [expr {($nw_top + $pair_bot) / 2.0}]
+ring lpf_core_ntap $nring_x $tring_h nsd nsc nwell 0 $tring_y
+set nring_h [expr {$split_top - $nw_bot + 2 * $MARGIN}]
+set nring_y [expr {($split_top + $nw_bot) / 2.0}]
+ring lpf_core_vtap $nring_x $nring_h nsd nsc nwell 0 $nring_y
 foreach ty $ntaps { tap_strip nsd nsc $phw $ty }
 
 # substrate ring on VSS around the dividers
@@ -653,6 +664,7 @@ foreach net {DL DR SL SR GXL GXR OL VINT} {
                         [expr {$SX($net) + $h}] [expr {$SY($net) + $h}]
     incr n
 }
+pin VDD 13 metal1 [expr {-$phw - $h}] [expr {$nring_y - $h}] [expr {-$phw + $h}] [expr {$nring_y + $h}]
 
 # ---- Output ----------------------------------------------------------------
 

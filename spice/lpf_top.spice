@@ -10,7 +10,7 @@
 
 * blocks
 xbias  VDD VSS IBIAS TAIL IB VCN                        lpf_bias
-xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR  lpf_core
+xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR VDD lpf_core
 xpmir  VDD VSS VCN OLC VCR VINT GXR SLOW_BUF            lpf_pmir
 xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR SLOW_BUF  lpf_rsw
 xcap   VINT VSS                                         lpf_cap

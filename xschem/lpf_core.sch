@@ -19,6 +19,7 @@ C {ipin.sym} -400 -320 0 0 {name=p9 lab=GXL}
 C {ipin.sym} -400 -290 0 0 {name=p10 lab=GXR}
 C {iopin.sym} -400 -260 0 0 {name=p11 lab=OL}
 C {iopin.sym} -400 -230 0 0 {name=p12 lab=VINT}
+C {iopin.sym} -400 -200 0 0 {name=p13 lab=VDD}
 
 T {input pair, ten 2/1 units a side, n-well on TAIL
 W/L 20 at 6.4 nA for IC 0.11, short L for a low V_SG at ss, -40 C} 0 -620 0 0 0.3 0.3 {}
@@ -33,7 +34,8 @@ C {lab_pin.sym} 280 -500 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 320 -470 0 1 {name=l7 lab=PR}
 C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=TAIL}
 
-T {current splitter, 49 pfet 2/8 units a side in the pair's n-well
+T {current splitter, 49 pfet 2/8 units a side, n-well of its own on VDD
+off TAIL, whose well would carry 2 pF of kick from OUT into the pair
 gates on VSS hold the pair drains PL, PR near 0.8 V
 five units always feed DL or DR, 80 um2 of gate, near 1 mV of offset (estimate)
 the other 44 reach DL or DR through lpf_rsw, or its dump in the 1 Hz range
@@ -43,22 +45,22 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MSFL[4:0] L=8 W=2 nf=1 model=p
 C {lab_pin.sym} 720 -530 0 1 {name=l33 lab=PL}
 C {lab_pin.sym} 680 -500 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 720 -470 0 1 {name=l35 lab=DL}
-C {lab_pin.sym} 720 -500 0 1 {name=l36 lab=TAIL}
+C {lab_pin.sym} 720 -500 0 1 {name=l36 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MSSL[43:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l37 lab=PL}
 C {lab_pin.sym} 980 -500 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 -470 0 1 {name=l39 lab=SL}
-C {lab_pin.sym} 1020 -500 0 1 {name=l40 lab=TAIL}
+C {lab_pin.sym} 1020 -500 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MSFR[4:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l41 lab=PR}
 C {lab_pin.sym} 680 -300 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 720 -270 0 1 {name=l43 lab=DR}
-C {lab_pin.sym} 720 -300 0 1 {name=l44 lab=TAIL}
+C {lab_pin.sym} 720 -300 0 1 {name=l44 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MSSR[43:0] L=8 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l45 lab=PR}
 C {lab_pin.sym} 980 -300 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1020 -270 0 1 {name=l47 lab=SR}
-C {lab_pin.sym} 1020 -300 0 1 {name=l48 lab=TAIL}
+C {lab_pin.sym} 1020 -300 0 1 {name=l48 lab=VDD}
 
 T {divider inputs, S = 112 parallel units
 0.5/4 unit, as the columns} 0 -360 0 0 0.3 0.3 {}
