@@ -2,7 +2,7 @@
 # Makefile  lpf netlists, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CELLS      := lpf_bias lpf_core lpf_pmir lpf_rsw lpf_cap lpf_buf
+CELLS      := lpf_bias lpf_core lpf_pmir lpf_rsw lpf_cap lpf_buf lpf_fbf
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 JOBS       ?= 2
 
-.PHONY: all deps netlist layout layout-png test pytest signoff pending plots area devices crossings mismatch clean
+.PHONY: all deps netlist layout layout-png test pytest signoff pending plots area devices crossings mismatch convert-slow clean
 
 all: netlist
 
@@ -129,6 +129,23 @@ mismatch: deps netlist layout
 	    echo; } >> build/mismatch/summary.txt; \
 	done
 	@cat build/mismatch/summary.txt
+
+# 1 Hz range under a sampling converter, outside CI
+# The deck runs 1.2 s of samples, about 40 minutes a corner, so the three
+# corners run side by side at their own temperatures.
+CONVERT_SLOW := tt@27 ss_cold@-40 ff_hot@85
+
+convert-slow: deps netlist layout
+	@mkdir -p build/convert
+	@for entry in $(CONVERT_SLOW); do \
+	  corner=$${entry%@*}; temp=$${entry#*@}; \
+	  signoff sim benches/convert.toml convert_slow --corner $$corner --at temp=$$temp --samples 0 -j 1 \
+	    --out build/convert/$$corner > build/convert/$$corner.log 2>&1 & \
+	done; wait
+	@for entry in $(CONVERT_SLOW); do \
+	  corner=$${entry%@*}; \
+	  echo "== $$corner"; grep -E '^convert_slow .*sample_err_slow_mv=' build/convert/$$corner.log || { cat build/convert/$$corner.log; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

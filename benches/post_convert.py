@@ -19,9 +19,7 @@ PERIOD    = 1e-3
 HELD      = 150e-6     # after tracking ends at 100 us, before the reset at 200 us
 BEFORE    = 990e-6     # OUT just before the next sample
 LAST      = 5          # samples averaged once settled
-DRIFT_MAX = 20e-6      # V, first to last of those samples
-
-RANGES    = ("high", "low")
+DRIFT_MAX = 20e-6      # V, over the record's last quarter
 
 
 def at(time, value, when):
@@ -29,8 +27,9 @@ def at(time, value, when):
 
 
 # Each sample's held value and OUT before it, from the first whole period.
-# The last LAST samples must agree within DRIFT_MAX, so that an unsettled
-# loop fails rather than print a figure.
+# The loop settles as one exponential, so a drift below DRIFT_MAX over the
+# last quarter of the record leaves less than half of it still to come
+# where that quarter spans a time constant, as in the 1 Hz range's deck.
 def settled(folder, name):
     table = wrdata.read(folder / f"convert_{name}.dat", ("v(out)", "v(cs)", "v(in)"))
     time = table["time"]
@@ -40,17 +39,18 @@ def settled(folder, name):
     held = np.array([at(time, table["v(cs)"], k * PERIOD + HELD) for k in range(1, count)])
     before = np.array([at(time, table["v(out)"], k * PERIOD + BEFORE) for k in range(1, count)])
     level = at(time, table["v(in)"], time[-1])
+    quarter = max(LAST, len(held) // 4)
     for label, series in (("held value", held), ("OUT", before)):
-        drift = series[-1] - series[-LAST]
+        drift = series[-1] - series[-quarter]
         if abs(drift) > DRIFT_MAX:
             raise post.PostError(f"{name}: {label} still moves {1e3 * drift:.3g} mV "
-                                 f"over the last {LAST} samples")
+                                 f"over the last {quarter} samples")
     return np.mean(held[-LAST:]) - level, np.mean(before[-LAST:]) - level
 
 
-def measure(folder):
+def measure(folder, ranges):
     figures = []
-    for name in RANGES:
+    for name in ranges:
         try:
             error, shift = settled(folder, name)
         except wrdata.WrdataError as problem:
@@ -61,5 +61,9 @@ def measure(folder):
     return figures
 
 
+# ranges as the deck runs them, for example "high,low"
 if __name__ == "__main__":
-    sys.exit(post.run(measure))
+    if len(sys.argv) < 2:
+        sys.exit("usage: post_convert.py RANGE[,RANGE...] [folder]")
+    ranges = sys.argv[1].split(",")
+    sys.exit(post.run(lambda folder: measure(folder, ranges), sys.argv[2:]))

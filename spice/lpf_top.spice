@@ -5,16 +5,18 @@
 * ---- Filter wiring ----
 * OUT_BUF is the buffer's sense of OUT and OUT_OTA the OTA's. The top cell
 * joins both to OUT. The stab bench keeps them apart to break each loop.
+* The OTA senses OUT through the feedback low-pass on FB.
 * VINT is a port so that the model bench can hold the integrating node.
 .subckt lpf_filter VDD VSS IN OUT OUT_BUF OUT_OTA IBIAS RANGE SLOW VINT
 
 * blocks
 xbias  VDD VSS IBIAS TAIL IB VCN                        lpf_bias
-xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR VDD lpf_core
+xcore  VSS TAIL IN FB DL DR SL SR GXL GXR OLC VCR VDD      lpf_core
 xpmir  VDD VSS VCN OLC VCR VINT GXR SLOW_BUF            lpf_pmir
 xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR SLOW_BUF  lpf_rsw
 xcap   VINT VSS                                         lpf_cap
 xbuf   VDD VSS VINT OUT_BUF OUT IB                      lpf_buf
+xfbf   OUT_OTA FB VSS                                   lpf_fbf
 
 * estimated wire loads, core ports to their blocks
 * The core is drawn and extracted, so its own tracks and spines are in its
@@ -36,6 +38,7 @@ cw_vcr   VCR   VSS  35f
 cw_vint  VINT  VSS  35f
 cw_vcn   VCN   VSS  10f
 cw_slowb SLOW_BUF VSS 5f
+cw_fb    FB    VSS   5f
 
 * estimated wire loads, between blocks and pins
 cw_ib    IB    VSS  10f
