@@ -187,8 +187,11 @@ def transistor_corners(folder):
     return corners
 
 
+# The model's OTA noise comes from benches/model/noise.sp, which adds no shot
+# noise of the leakage, so it is compared with the noise bench's spectrum
+# without that term.
 def transistor_noise(folder):
-    path = folder / "noise.dat"
+    path = folder / "noise_plain.dat"
     data = wrdata.read(path, ("frequency", "onoise_spectrum"))
     try:
         return integrated_noise(data["frequency"], data["onoise_spectrum"], *NOISE_BAND)

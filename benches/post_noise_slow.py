@@ -16,15 +16,23 @@ from lpf.noise import NoiseError, integrated_noise
 F_LO_HZ  = 0.1
 F_HI_HZ  = 1000.0
 
+# The bench writes each spectrum with the shot term of the leakage and, as
+# the kit alone gives it, without.
+SPECTRA  = (("vn_slow_uvrms",       "noise_slow.dat"),
+            ("vn_slow_plain_uvrms", "noise_slow_plain.dat"))
+
 
 def measure(folder):
-    path = folder / "noise_slow.dat"
-    data = wrdata.read(path, ("frequency", "onoise_spectrum"))
-    try:
-        vrms = integrated_noise(data["frequency"], data["onoise_spectrum"], F_LO_HZ, F_HI_HZ)
-    except NoiseError as error:
-        raise post.PostError(f"{path}: {error}") from None
-    return [("vn_slow_uvrms", vrms * 1e6)]
+    figures = []
+    for name, file in SPECTRA:
+        path = folder / file
+        data = wrdata.read(path, ("frequency", "onoise_spectrum"))
+        try:
+            vrms = integrated_noise(data["frequency"], data["onoise_spectrum"], F_LO_HZ, F_HI_HZ)
+        except NoiseError as error:
+            raise post.PostError(f"{path}: {error}") from None
+        figures.append((name, vrms * 1e6))
+    return figures
 
 
 if __name__ == "__main__":

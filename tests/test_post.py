@@ -126,19 +126,33 @@ def test_thd_short_record(tmp_path):
     assert "thd.dat" in result.stderr
 
 
+def write_noise(folder, stem, density, plain_density, frequency=None):
+    if frequency is None:
+        frequency = np.logspace(-1, 3, 201)
+    for file, value in ((f"{stem}.dat", density), (f"{stem}_plain.dat", plain_density)):
+        write_table(folder / file, {"frequency": frequency,
+                                    "onoise_spectrum": np.full(frequency.size, value)})
+
+
 def test_noise(tmp_path):
-    frequency = np.logspace(-1, 3, 201)
-    density = np.full(frequency.size, 1e-6)
-    write_table(tmp_path / "noise.dat", {"frequency": frequency, "onoise_spectrum": density})
+    write_noise(tmp_path, "noise", 1e-6, 0.5e-6)
     result, figures = post("post_noise.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures == [("vn_uvrms", pytest.approx(np.sqrt(999.9), rel=1e-5))]
+    assert figures == [("vn_uvrms", pytest.approx(np.sqrt(999.9), rel=1e-5)),
+                       ("vn_plain_uvrms", pytest.approx(0.5 * np.sqrt(999.9), rel=1e-5))]
+
+
+def test_noise_without_plain_spectrum(tmp_path):
+    write_noise(tmp_path, "noise", 1e-6, 0.5e-6)
+    (tmp_path / "noise_plain.dat").unlink()
+    result, figures = post("post_noise.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == []
+    assert "noise_plain.dat" in result.stderr
 
 
 def test_noise_band_outside_data(tmp_path):
-    frequency = np.logspace(0, 3, 151)
-    density = np.full(frequency.size, 1e-6)
-    write_table(tmp_path / "noise.dat", {"frequency": frequency, "onoise_spectrum": density})
+    write_noise(tmp_path, "noise", 1e-6, 0.5e-6, np.logspace(0, 3, 151))
     result, figures = post("post_noise.py", tmp_path)
     assert result.returncode != 0
     assert figures == []

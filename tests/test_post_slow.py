@@ -163,11 +163,13 @@ def test_func_slow_garbled(tmp_path):
 
 def test_noise_slow(tmp_path):
     frequency = np.logspace(-1, 3, 201)
-    density = np.full(frequency.size, 1e-6)
-    write_table(tmp_path / "noise_slow.dat", {"frequency": frequency, "onoise_spectrum": density})
+    for file, value in (("noise_slow.dat", 1e-6), ("noise_slow_plain.dat", 0.8e-6)):
+        write_table(tmp_path / file, {"frequency": frequency,
+                                      "onoise_spectrum": np.full(frequency.size, value)})
     result, figures = post("post_noise_slow.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures == [("vn_slow_uvrms", pytest.approx(np.sqrt(999.9), rel=1e-5))]
+    assert figures == [("vn_slow_uvrms", pytest.approx(np.sqrt(999.9), rel=1e-5)),
+                       ("vn_slow_plain_uvrms", pytest.approx(0.8 * np.sqrt(999.9), rel=1e-5))]
 
 
 def test_noise_slow_missing(tmp_path):
