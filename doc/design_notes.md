@@ -1060,3 +1060,101 @@ a 24 GB machine. Fix: two
 decks at once a corner, six in all. The next clean clone's run stopped at
 the model bench's transfer at ss_cold (section 5.9), and the clean clone's
 `.ci/run` of commit dd21457, with an empty HOME, then passed in 1,173 s.
+
+## 8. Sampling converter on OUT
+
+The converter-load bench (benches/convert.sp) samples OUT on 10 pF at 1 kHz,
+tracking for 100 us through a 1 kOhm bench switch and resetting the capacitor
+to VSS between samples, with IN at 0.70 V from 5 kOhm. It prints OUT's shift
+just before a sample and the held value's shift, each against IN, once the
+last quarter of the record moves less than 20 uV. The figures below come
+from that bench at each corner's own temperature (tt 27 C, ss_cold -40 C,
+ff_hot 85 C), extracted core, the other blocks from their schematics.
+
+### 8.1 Sample error of 17.6 mV
+
+On the design of section 6.15 the held value sat 17.63 mV above IN in the
+high range and 17.86 mV in the low range at tt (OUT 12.11 mV and 17.89 mV).
+Each sample pulled OUT from 0.70 V to about 20 mV, and the buffer's fixed
+0.5 uA pull-up took 14 to 16 us to lift the 10 pF back, then overshot by 137
+to 170 mV. The pair saw the whole dip, and TAIL followed OUT down by about
+0.3 V. The charge of TAIL's 2.04 pF then left through the pair's half on
+OUT, and TAIL took about 200 us to recover at the tail current. Both are
+one-sided charges that the loop can only return as a standing shift of OUT.
+TAIL carried 2.04 pF because the 98 splitter units sat in the pair's n-well.
+
+### 8.2 Splitter in an n-well of its own
+
+The splitter rows moved into a second n-well ring on VDD, below the pair's
+ring on TAIL, and the core gained a VDD port. The splitter units keep a
+common source and well on each side, so the split stays a count of units.
+TAIL's extracted capacitance fell from 2.04 pF to 0.46 pF, most of it the
+pair ring's own well, and the held value's shift in the high range at tt
+fell to 2.15 mV (OUT 1.50 mV). The ratios did not move (ac bench at tt,
+fc_ratio 10.01).
+
+### 8.3 Feedback low-pass
+
+With 0.46 pF on TAIL the kick's charge is still about C_TAIL times the 0.5 V
+that TAIL follows, which is about 1.2 mV of shift at the pair's
+transconductance, whatever the dip's length. The OTA now senses OUT through
+lpf_fbf, 4.1 MOhm of xhigh_po and a MIM to VSS. Spread over the filter's
+time constant, the dip stays near the pair's linear range and TAIL moves only
+a few millivolts, so the loop holds OUT's mean at IN and the shift left is
+the dip's area over the sampling period.
+
+Attempt 1: 5.2 pF (21 us) with the old buffer raised the high range's shift
+to 2.55 mV. The clipped pair had been cutting the 4.7 V us dip, and the
+linear loop now returned all of it. The low-pass is useful only with a short
+dip (section 8.4). The pole at 7.5 kHz also lifted fc_high by 1.35 % at tt
+(97.3 Hz to 98.7 Hz, fc_ratio 10.01 to 10.14), against 0.3 % in the low
+range.
+
+Attempt 2, kept: 1.7 pF (7.1 us, pole at 22 kHz) lifts fc_ratio by 0.45 %
+at tt (10.055). Section 6.15's 300 samples put the ratio's mean at 9.903 at
+ss_cold, -40 C and 10.150 at ff_hot, 85 C, with sigmas 0.174 and 0.122, so a
+lift of about 0.4 % leaves the same margin in sigma at both ends.
+
+### 8.4 Class-AB pull-up
+
+The pull-up of lpf_buf was ten 4/8 pfets on IB. It is now two 4/2 pfets whose
+gate PG is coupled to N2 by a 0.39 pF MIM and held at IB by an lvt
+pseudo-resistor, so a sample's fall of N2 pulls PG down by about 0.47 V and
+the pull-up gives 11 to 17 uA, while at rest it carries 490 nA. OUT comes
+back within 10 mV 1.5 to 2.0 us after a sample at every corner, against 14
+to 16 us, and overshoots by 26 to 36 mV. On its own, without the low-pass,
+it left 1.26 to 1.54 mV of held shift in the high range, the core's part of
+section 8.3.
+
+Attempt 1: half the pull-up fixed on IB and one 4/2 unit on PG gave 2.36 us
+and 41 mV of overshoot at tt. The fixed half drove little near the target,
+so all of the pull-up went on PG (1.98 us, 36 mV).
+
+Attempt 2: a pfet in cutoff as the pseudo-resistor passes femtoamps, below the
+1 fS that rshunt puts on every node at ss_cold, so PG sat where leakage put
+it. A standard-threshold replica pinned its gate at 0 V at ss_cold, where IB
+is only 0.47 V. The kept pseudo-resistor is an lvt 0.42/4 in a well on IB,
+with its gate from four replica units on 1.6 nA off the mirror diode.
+
+Attempt 3: a hold time constant of 1.85 to 7 ms (two lvt 0.42/20 in series,
+CQ 0.8 pF) let IB's 50 Hz ripple reach OUT through M6, and psrr fell to
+50.5 dB at tt. The kept time constants are 42 us (ff_hot) to 0.34 ms
+(ss_cold). A sample costs PG 0.09 to 0.27 mV of its 0.47 V swing, and PG is
+back within 0.03 mV of IB before the next sample.
+
+The overshoot comes from the first stage, which sinks its 50 nA tail current
+from N2 for as long as OUT sits below VINT. A Miller capacitor of 1.8 pF
+cut it from 35 mV to 29 mV but slowed the settling to 1 mV from 13.5 us to
+16 us, and was not kept. psrr reads 69.6 dB at tt (73.9 dB before), and
+buf_pm 74.7 to 77.5 deg.
+
+### 8.5 Converter figures
+
+The table below gives the held value's error against IN with the splitter's
+own n-well, the low-pass and the class-AB pull-up together. The 1 Hz range's
+run (make convert-slow) takes about 40 minutes a corner and runs outside CI.
+
+| Range | tt, 27 C | ss_cold, -40 C | ff_hot, 85 C | Unit |
+|-------|----------|----------------|--------------|------|
+| High  | 0.166    | 0.063          | 0.258        | mV   |
+| Low   | 0.170    | 0.084          | 0.298        | mV   |
