@@ -49,25 +49,25 @@ rfast  slwf0  slwf 10k
 
 * high range
 xbiash vdd 0 ibh tailh ibufh vcnh                              lpf_bias
-xcoreh 0 tailh inp inn dlh drh slh srh gxlh gxrh olh vcrh vdd      lpf_core
+xcoreh 0 tailh inp inn dlh drh slh srh gxlh gxrh olh vcrh vdd rsh rfh      lpf_core
 xpmirh vdd 0 vcnh olh vcrh vinth gxrh slbh                   lpf_pmir
-xrswh  vdd 0 rngh slwf dlh drh slh srh gxlh gxrh slbh          lpf_rsw
+xrswh  vdd 0 rngh slwf dlh drh slh srh gxlh gxrh slbh rsh rfh          lpf_rsw
 vouth  vinth0 0    dc {inlev*10m}
 routh  vinth0 vinth 5k
 
 * low range
 xbiasl vdd 0 ibl taill ibufl vcnl                              lpf_bias
-xcorel 0 taill inp inn dll drl sll srl gxll gxrl oll vcrl vdd      lpf_core
+xcorel 0 taill inp inn dll drl sll srl gxll gxrl oll vcrl vdd rsl rfl      lpf_core
 xpmirl vdd 0 vcnl oll vcrl vintl gxrl slbl                   lpf_pmir
-xrswl  vdd 0 rngl slwf dll drl sll srl gxll gxrl slbl          lpf_rsw
+xrswl  vdd 0 rngl slwf dll drl sll srl gxll gxrl slbl rsl rfl          lpf_rsw
 voutl  vintl0 0    dc {inlev*10m}
 routl  vintl0 vintl 5k
 
 * 1 Hz range
 xbiass vdd 0 ibs tails ibufs vcns                              lpf_bias
-xcores 0 tails inp inn dls drs sls srs gxls gxrs ols vcrs vdd      lpf_core
+xcores 0 tails inp inn dls drs sls srs gxls gxrs ols vcrs vdd rss rfs      lpf_core
 xpmirs vdd 0 vcns ols vcrs vints gxrs slbs                   lpf_pmir
-xrsws  vdd 0 rngl slws dls drs sls srs gxls gxrs slbs          lpf_rsw
+xrsws  vdd 0 rngl slws dls drs sls srs gxls gxrs slbs rss rfs          lpf_rsw
 vouts  vints0 0    dc {inlev*10m}
 routs  vints0 vints 5k
 

@@ -54,23 +54,23 @@ rslw   ssrc   slow 10k
 
 * ---- Core at 0.55 V, 0.70 V and 0.75 V, high range ----
 xbiasm vdd 0 ibm tailm ibom vcnm                               lpf_bias
-xcorem 0 tailm inpm innm dlm drm slm srm gxlm gxrm olm vcrm vdd    lpf_core
+xcorem 0 tailm inpm innm dlm drm slm srm gxlm gxrm olm vcrm vdd rsm rfm    lpf_core
 xpmirm vdd 0 vcnm olm vcrm vintm gxrm slbm                   lpf_pmir
-xrswm  vdd 0 range slow dlm drm slm srm gxlm gxrm slbm         lpf_rsw
+xrswm  vdd 0 range slow dlm drm slm srm gxlm gxrm slbm rsm rfm         lpf_rsw
 xbufm  vdd 0 vintm outm outm ibom                              lpf_buf
 vintm  vintm  0    dc 0.55
 
 xbiast vdd 0 ibt tailt ibot vcnt                               lpf_bias
-xcoret 0 tailt inpt innt dlt drt slt srt gxlt gxrt olt vcrt vdd    lpf_core
+xcoret 0 tailt inpt innt dlt drt slt srt gxlt gxrt olt vcrt vdd rst rft    lpf_core
 xpmirt vdd 0 vcnt olt vcrt vintt gxrt slbt                   lpf_pmir
-xrswt  vdd 0 range slow dlt drt slt srt gxlt gxrt slbt         lpf_rsw
+xrswt  vdd 0 range slow dlt drt slt srt gxlt gxrt slbt rst rft         lpf_rsw
 xbuft  vdd 0 vintt outt outt ibot                              lpf_buf
 vintt  vintt  0    dc 0.70
 
 xbiasb vdd 0 ibb tailb ibob vcnb                               lpf_bias
-xcoreb 0 tailb inpb innb dlb drb slb srb gxlb gxrb olb vcrb vdd    lpf_core
+xcoreb 0 tailb inpb innb dlb drb slb srb gxlb gxrb olb vcrb vdd rsb rfb    lpf_core
 xpmirb vdd 0 vcnb olb vcrb vintb gxrb slbb                   lpf_pmir
-xrswb  vdd 0 range slow dlb drb slb srb gxlb gxrb slbb         lpf_rsw
+xrswb  vdd 0 range slow dlb drb slb srb gxlb gxrb slbb rsb rfb         lpf_rsw
 xbufb  vdd 0 vintb outb outb ibob                              lpf_buf
 vintb  vintb  0    dc 0.75
 

@@ -46,9 +46,9 @@ rslw   ssrc   slow 10k
 * ---- Pair in its core ----
 xbias  vdd 0 ib tail ibo vcn                              lpf_bias
 vtail  tail   tailc dc 0
-xcore  0 tailc inp inn dl dr sl sr gxl gxr ol vcr vdd         lpf_core
+xcore  0 tailc inp inn dl dr sl sr gxl gxr ol vcr vdd rs rf         lpf_core
 xpmir  vdd 0 vcn ol vcr vint gxr slb                      lpf_pmir
-xrsw   vdd 0 range slow dl dr sl sr gxl gxr slb           lpf_rsw
+xrsw   vdd 0 range slow dl dr sl sr gxl gxr slb rs rf           lpf_rsw
 xbuf   vdd 0 vint out out ibo                             lpf_buf
 vint   vint   0    dc 0.55
 vdl    dl     0    dc 0.40

@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 # Metal plan: metal1 stubs from device terminals to their tracks, metal2
 # tracks along each row, metal3 spines at the row ends joining one net across
-# rows (DL SL GXL VSS OL on the west, DR SR GXR VSS VINT mirrored on the
-# east, PL and PR inside the n-well ring). The tracks next to a device row
+# rows (DL SL GXL RF RS VSS OL on the west, DR SR GXR VSS VINT mirrored on
+# the east, PL and PR inside the n-well ring). The tracks next to a device row
 # are VSS or nets of one side only, VSS tracks part OL from VINT and DL from
 # DR, and metal2 over every tap strip shields one row from the next.
 
@@ -32,7 +32,7 @@ set DIV_NBAL  0       ;# idle columns on VINT alone, gates on VSS (MCBR)
 
 # ---- Floorplan -------------------------------------------------------------
 
-set COLS_PER_ROW 12   ;# column strips in one divider row, both sides
+set COLS_PER_ROW 12   ;# columns in one divider row, both sides
 set SPLIT_PER_ROW 28  ;# splitter units in one row, both sides
 set GAP     0.6       ;# between neighbouring devices in a row
 set CLEAR   0.5       ;# device to its first track
@@ -171,6 +171,27 @@ foreach cx [lrange [dict get $G(strip) cx] 1 end-1] {
     rect ndiff [expr {$cx - 0.145}] $dy1 [expr {$cx + 0.145}] $dy2
 }
 
+# column pair, two columns in one strip of 2P fingers sharing the middle
+# contact as their drain, which halves the drain junction on OL or VINT
+set pcell2 [gen $DIV_DEV $DIV_W $DIV_L [expr {2 * $DIV_P}]]
+set G(pair2) [measure $pcell2 ndiff ndiffc [expr {2 * $DIV_P}]]
+cellname rename $pcell2 lpf_core_column_pair
+set pcell2 lpf_core_column_pair
+load $pcell2
+lassign [dict get $G(pair2) dy] dy1 dy2
+set k 0
+foreach cx [dict get $G(pair2) cx] {
+    if {$k != 0 && $k != $DIV_P && $k != 2 * $DIV_P} {
+        setbox [expr {$cx - 0.145}] [expr {$dy1 - 0.1}] [expr {$cx + 0.145}] [expr {$dy2 + 0.1}]
+        erase ndiffc
+        erase locali
+        erase viali
+        erase metal1
+        rect ndiff [expr {$cx - 0.145}] $dy1 [expr {$cx + 0.145}] $dy2
+    }
+    incr k
+}
+
 # column dummy, every contact kept and tied to VSS so that LVS drops it
 set dcell [gen $DIV_DEV $DIV_W $DIV_L $DIV_P]
 set G(dstrip) $G(strip)
@@ -259,13 +280,21 @@ foreach sides [interleave [expr {2 * $SPLIT_N}] $SPLIT_PER_ROW] {
     incr r
 }
 
-# divider columns, fixed ones spread over each side's sequence
+# divider columns in pairs, fixed pairs spread over each side's sequence
 # The track order swaps sides from row to row, so that GXL meets OL as often
-# as GXR meets VINT. The idle columns on VINT close the last row.
-set fixed [spread $DIV_K $DIV_NCOL]
+# as GXR meets VINT. Each side's odd switched column is a single strip at
+# the end of its sequence. Fixed columns take their sources from RF and
+# switched ones from RS. RS swings by VDD at a range change, so its track
+# runs between two VSS tracks and its spine between RF and VSS, away from
+# the gates, OL and VINT. The idle columns on VINT close the last row.
+set npairs [expr {$DIV_K / 2 + ($DIV_NCOL - $DIV_K) / 2}]
+set nsingle [expr {($DIV_NCOL - $DIV_K) % 2}]
+set nplace [expr {$npairs + $nsingle}]
+set fixed [spread [expr {$DIV_K / 2}] $nplace]
 set dummy_nets [repeat [expr {$DIV_P + 1}] VSS]
 set idle_nets [concat VINT [repeat [expr {$DIV_P - 1}] ""] VSS]
-set seqs [interleave [expr {2 * $DIV_NCOL}] $COLS_PER_ROW]
+set inner [repeat [expr {$DIV_P - 1}] ""]
+set seqs [interleave [expr {2 * $nplace}] [expr {$COLS_PER_ROW / 2}]]
 set colrows {}
 set count(L) 0
 set count(R) 0
@@ -278,10 +307,21 @@ foreach sides $seqs {
     }
     foreach side $sides {
         set drain [expr {$side eq "L" ? "OL" : "VINT"}]
-        set nets [concat $drain [repeat [expr {$DIV_P - 1}] ""] VSS]
-        set line [expr {[lsearch $fixed $count($side)] >= 0 ? "D$side" : "GX$side"}]
+        if {[lsearch $fixed $count($side)] >= 0} {
+            set line D$side
+            set rail RF
+        } else {
+            set line GX$side
+            set rail RS
+        }
+        if {$count($side) < $npairs} {
+            set nets [concat $rail $inner $drain $inner $rail]
+            lappend items [list U pair2 $pcell2 $side $line $nets 0 0]
+        } else {
+            set nets [concat $drain $inner $rail]
+            lappend items [list U strip $scell $side $line $nets 0 0]
+        }
         incr count($side)
-        lappend items [list U strip $scell $side $line $nets 0 0]
     }
     for {set i [expr {$idle / 2}]} {$i < $idle} {incr i} {
         lappend items [list U strip $scell B VSS.2 $idle_nets 0 0]
@@ -289,10 +329,10 @@ foreach sides $seqs {
     lappend items [list D dstrip $dcell D "" $dummy_nets 1 0]
     if {$r % 2 == 0} {
         set above {GXL GXR VSS.2 DL VSS.3 DR}
-        set below {VSS OL VSS.1 VINT}
+        set below {VSS RS VSS.4 RF OL VSS.1 VINT}
     } else {
         set above {GXR GXL VSS.2 DR VSS.3 DL}
-        set below {VSS VINT VSS.1 OL}
+        set below {VSS RS VSS.4 RF VINT VSS.1 OL}
     }
     lappend colrows [dict create name col$r items $items above $above below $below]
     incr r
@@ -572,11 +612,17 @@ foreach ty $ptaps { tap_strip psd psc $dhw $ty }
 # ring, between the rows and the ring.
 
 set hw [expr {max($phw, $dhw)}]
-set LEFT  {DL SL GXL VSS.w OL}
+set LEFT  {DL SL GXL RF RS VSS.w OL}
 set RIGHT {DR SR GXR VSS.e VINT}
-foreach i {0 1 2 3 4} {
-    set SX([lindex $LEFT $i])  [expr {-$hw - 1.5 - $i * $SPINE}]
-    set SX([lindex $RIGHT $i]) [expr {$hw + 1.5 + $i * $SPINE}]
+set i 0
+foreach net $LEFT {
+    set SX($net) [expr {-$hw - 1.5 - $i * $SPINE}]
+    incr i
+}
+set i 0
+foreach net $RIGHT {
+    set SX($net) [expr {$hw + 1.5 + $i * $SPINE}]
+    incr i
 }
 set SX(PL) [expr {-$nw_half - 0.6}]
 set SX(PR) [expr {$nw_half + 0.6}]
@@ -665,6 +711,12 @@ foreach net {DL DR SL SR GXL GXR OL VINT} {
     incr n
 }
 pin VDD 13 metal1 [expr {-$phw - $h}] [expr {$nring_y - $h}] [expr {-$phw + $h}] [expr {$nring_y + $h}]
+set n 14
+foreach net {RS RF} {
+    pin $net $n metal3 [expr {$SX($net) - $h}] [expr {$SY($net) - $h}] \
+                        [expr {$SX($net) + $h}] [expr {$SY($net) + $h}]
+    incr n
+}
 
 # ---- Output ----------------------------------------------------------------
 

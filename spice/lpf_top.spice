@@ -10,9 +10,9 @@
 
 * blocks
 xbias  VDD VSS IBIAS TAIL IB VCN                        lpf_bias
-xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR VDD lpf_core
+xcore  VSS TAIL IN OUT_OTA DL DR SL SR GXL GXR OLC VCR VDD RS RF lpf_core
 xpmir  VDD VSS VCN OLC VCR VINT GXR SLOW_BUF            lpf_pmir
-xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR SLOW_BUF  lpf_rsw
+xrsw   VDD VSS RANGE SLOW DL DR SL SR GXL GXR SLOW_BUF RS RF lpf_rsw
 xcap   VINT VSS                                         lpf_cap
 xbuf   VDD VSS VINT OUT_BUF OUT IB                      lpf_buf
 
@@ -36,6 +36,8 @@ cw_vcr   VCR   VSS  35f
 cw_vint  VINT  VSS  35f
 cw_vcn   VCN   VSS  10f
 cw_slowb SLOW_BUF VSS 5f
+cw_rs    RS    VSS   5f
+cw_rf    RF    VSS   5f
 
 * estimated wire loads, between blocks and pins
 cw_ib    IB    VSS  10f

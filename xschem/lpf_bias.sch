@@ -51,17 +51,17 @@ C {lab_pin.sym} 320 -120 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 320 -150 0 1 {name=l20 lab=VDD}
 
 T {cascode bias, 36 2/4 units from PB, 8.8 nA
-into one divider unit, 0.5/4, as a diode.
-The cascodes run 4 units at 2 nA in the high range,
-so their sources sit n UT ln 65, about 0.14 V, above VSS there,
-and about 0.20 V in the low range (tt)} 600 -240 0 0 0.3 0.3 {}
+into two divider units in series, 0.5/4, as a diode.
+The cascodes run 2 units at 2 nA in the high range, and the
+series pair lifts VCN by the same n UT ln 2 as their density,
+so their sources stay near 0.14 V there and 0.20 V in the low range} 600 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MP3[35:0] L=4 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 580 -150 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 620 -120 0 1 {name=l23 lab=VCN}
 C {lab_pin.sym} 620 -150 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=MN3 L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -50 0 1 {name=l25 lab=VCN}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=MN3[1:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -50 0 1 {name=l25 lab=VCN,VCM}
 C {lab_pin.sym} 580 -20 0 0 {name=l26 lab=VCN}
-C {lab_pin.sym} 620 10 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 620 10 0 1 {name=l27 lab=VCM,VSS}
 C {lab_pin.sym} 620 -20 0 1 {name=l28 lab=VSS}

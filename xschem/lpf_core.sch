@@ -20,6 +20,8 @@ C {ipin.sym} -400 -290 0 0 {name=p10 lab=GXR}
 C {iopin.sym} -400 -260 0 0 {name=p11 lab=OL}
 C {iopin.sym} -400 -230 0 0 {name=p12 lab=VINT}
 C {iopin.sym} -400 -200 0 0 {name=p13 lab=VDD}
+C {iopin.sym} -400 -170 0 0 {name=p14 lab=RS}
+C {iopin.sym} -400 -140 0 0 {name=p15 lab=RF}
 
 T {input pair, ten 2/1 units a side, n-well on TAIL
 W/L 20 at 6.4 nA for IC 0.11, short L for a low V_SG at ss, -40 C} 0 -620 0 0 0.3 0.3 {}
@@ -76,29 +78,33 @@ C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -260 0 1 {name=l16 lab=VSS}
 
 T {four fixed columns, five units in series
-k = 4 halves the ratio's mismatch against one} 0 -140 0 0 0.3 0.3 {}
+k = 4 halves the ratio's mismatch against one
+sources on RF, tied to VSS by an always-on switch in lpf_rsw
+that matches the switched columns' rail switch} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MCFL[19:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=OL,lf3_[3:0],OL,lf2_[3:0],OL,lf1_[3:0],OL,lf0_[3:0]}
 C {lab_pin.sym} -20 -40 0 0 {name=l18 lab=DL}
-C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=lf3_[3:0],VSS,lf2_[3:0],VSS,lf1_[3:0],VSS,lf0_[3:0],VSS}
+C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=lf3_[3:0],RF,lf2_[3:0],RF,lf1_[3:0],RF,lf0_[3:0],RF}
 C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MCFR[19:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 1 {name=l21 lab=VINT,rf3_[3:0],VINT,rf2_[3:0],VINT,rf1_[3:0],VINT,rf0_[3:0]}
 C {lab_pin.sym} 280 -40 0 0 {name=l22 lab=DR}
-C {lab_pin.sym} 320 -10 0 1 {name=l23 lab=rf3_[3:0],VSS,rf2_[3:0],VSS,rf1_[3:0],VSS,rf0_[3:0],VSS}
+C {lab_pin.sym} 320 -10 0 1 {name=l23 lab=rf3_[3:0],RF,rf2_[3:0],RF,rf1_[3:0],RF,rf0_[3:0],RF}
 C {lab_pin.sym} 320 -40 0 1 {name=l24 lab=VSS}
 
 T {35 switched columns of five in series, gates on GXL and GXR
 39 against 4, not 40: the high range's gate line and columns
 lag and lift its corner about 3 % more than the low range's,
-so one column less centres the ratio} 0 80 0 0 0.3 0.3 {}
+so one column less centres the ratio
+sources on RS, at VSS in the high range and at VDD when idle,
+so the idle columns' bottom units see a negative V_GS} 0 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MCSL[174:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l25 lab=OL,l35_[3:0],OL,l34_[3:0],OL,l33_[3:0],OL,l32_[3:0],OL,l31_[3:0],OL,l30_[3:0],OL,l29_[3:0],OL,l28_[3:0],OL,l27_[3:0],OL,l26_[3:0],OL,l25_[3:0],OL,l24_[3:0],OL,l23_[3:0],OL,l22_[3:0],OL,l21_[3:0],OL,l20_[3:0],OL,l19_[3:0],OL,l18_[3:0],OL,l17_[3:0],OL,l16_[3:0],OL,l15_[3:0],OL,l14_[3:0],OL,l13_[3:0],OL,l12_[3:0],OL,l11_[3:0],OL,l10_[3:0],OL,l9_[3:0],OL,l8_[3:0],OL,l7_[3:0],OL,l6_[3:0],OL,l5_[3:0],OL,l4_[3:0],OL,l3_[3:0],OL,l2_[3:0],OL,l1_[3:0]}
 C {lab_pin.sym} -20 180 0 0 {name=l26 lab=GXL}
-C {lab_pin.sym} 20 210 0 1 {name=l27 lab=l35_[3:0],VSS,l34_[3:0],VSS,l33_[3:0],VSS,l32_[3:0],VSS,l31_[3:0],VSS,l30_[3:0],VSS,l29_[3:0],VSS,l28_[3:0],VSS,l27_[3:0],VSS,l26_[3:0],VSS,l25_[3:0],VSS,l24_[3:0],VSS,l23_[3:0],VSS,l22_[3:0],VSS,l21_[3:0],VSS,l20_[3:0],VSS,l19_[3:0],VSS,l18_[3:0],VSS,l17_[3:0],VSS,l16_[3:0],VSS,l15_[3:0],VSS,l14_[3:0],VSS,l13_[3:0],VSS,l12_[3:0],VSS,l11_[3:0],VSS,l10_[3:0],VSS,l9_[3:0],VSS,l8_[3:0],VSS,l7_[3:0],VSS,l6_[3:0],VSS,l5_[3:0],VSS,l4_[3:0],VSS,l3_[3:0],VSS,l2_[3:0],VSS,l1_[3:0],VSS}
+C {lab_pin.sym} 20 210 0 1 {name=l27 lab=l35_[3:0],RS,l34_[3:0],RS,l33_[3:0],RS,l32_[3:0],RS,l31_[3:0],RS,l30_[3:0],RS,l29_[3:0],RS,l28_[3:0],RS,l27_[3:0],RS,l26_[3:0],RS,l25_[3:0],RS,l24_[3:0],RS,l23_[3:0],RS,l22_[3:0],RS,l21_[3:0],RS,l20_[3:0],RS,l19_[3:0],RS,l18_[3:0],RS,l17_[3:0],RS,l16_[3:0],RS,l15_[3:0],RS,l14_[3:0],RS,l13_[3:0],RS,l12_[3:0],RS,l11_[3:0],RS,l10_[3:0],RS,l9_[3:0],RS,l8_[3:0],RS,l7_[3:0],RS,l6_[3:0],RS,l5_[3:0],RS,l4_[3:0],RS,l3_[3:0],RS,l2_[3:0],RS,l1_[3:0],RS}
 C {lab_pin.sym} 20 180 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCSR[174:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l29 lab=VINT,r35_[3:0],VINT,r34_[3:0],VINT,r33_[3:0],VINT,r32_[3:0],VINT,r31_[3:0],VINT,r30_[3:0],VINT,r29_[3:0],VINT,r28_[3:0],VINT,r27_[3:0],VINT,r26_[3:0],VINT,r25_[3:0],VINT,r24_[3:0],VINT,r23_[3:0],VINT,r22_[3:0],VINT,r21_[3:0],VINT,r20_[3:0],VINT,r19_[3:0],VINT,r18_[3:0],VINT,r17_[3:0],VINT,r16_[3:0],VINT,r15_[3:0],VINT,r14_[3:0],VINT,r13_[3:0],VINT,r12_[3:0],VINT,r11_[3:0],VINT,r10_[3:0],VINT,r9_[3:0],VINT,r8_[3:0],VINT,r7_[3:0],VINT,r6_[3:0],VINT,r5_[3:0],VINT,r4_[3:0],VINT,r3_[3:0],VINT,r2_[3:0],VINT,r1_[3:0]}
 C {lab_pin.sym} 280 380 0 0 {name=l30 lab=GXR}
-C {lab_pin.sym} 320 410 0 1 {name=l31 lab=r35_[3:0],VSS,r34_[3:0],VSS,r33_[3:0],VSS,r32_[3:0],VSS,r31_[3:0],VSS,r30_[3:0],VSS,r29_[3:0],VSS,r28_[3:0],VSS,r27_[3:0],VSS,r26_[3:0],VSS,r25_[3:0],VSS,r24_[3:0],VSS,r23_[3:0],VSS,r22_[3:0],VSS,r21_[3:0],VSS,r20_[3:0],VSS,r19_[3:0],VSS,r18_[3:0],VSS,r17_[3:0],VSS,r16_[3:0],VSS,r15_[3:0],VSS,r14_[3:0],VSS,r13_[3:0],VSS,r12_[3:0],VSS,r11_[3:0],VSS,r10_[3:0],VSS,r9_[3:0],VSS,r8_[3:0],VSS,r7_[3:0],VSS,r6_[3:0],VSS,r5_[3:0],VSS,r4_[3:0],VSS,r3_[3:0],VSS,r2_[3:0],VSS,r1_[3:0],VSS}
+C {lab_pin.sym} 320 410 0 1 {name=l31 lab=r35_[3:0],RS,r34_[3:0],RS,r33_[3:0],RS,r32_[3:0],RS,r31_[3:0],RS,r30_[3:0],RS,r29_[3:0],RS,r28_[3:0],RS,r27_[3:0],RS,r26_[3:0],RS,r25_[3:0],RS,r24_[3:0],RS,r23_[3:0],RS,r22_[3:0],RS,r21_[3:0],RS,r20_[3:0],RS,r19_[3:0],RS,r18_[3:0],RS,r17_[3:0],RS,r16_[3:0],RS,r15_[3:0],RS,r14_[3:0],RS,r13_[3:0],RS,r12_[3:0],RS,r11_[3:0],RS,r10_[3:0],RS,r9_[3:0],RS,r8_[3:0],RS,r7_[3:0],RS,r6_[3:0],RS,r5_[3:0],RS,r4_[3:0],RS,r3_[3:0],RS,r2_[3:0],RS,r1_[3:0],RS}
 C {lab_pin.sym} 320 380 0 1 {name=l32 lab=VSS}

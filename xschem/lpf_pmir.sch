@@ -31,17 +31,17 @@ C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=OL}
 C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=or_[2:0],VINT}
 C {lab_pin.sym} 320 -260 0 1 {name=l8 lab=VDD}
 
-T {cascodes, four 0.5/4 units a side, gates on VCN
-four, not sixteen: a quarter of the cascodes' own junction leakage
+T {cascodes, two 0.5/4 units a side, gates on VCN
+two, not four: half the cascodes' own junction leakage at 85 C
 OL follows VDD through the diode stack, so the core's drains sit
 on OLC and VCR instead, both near 0.2 V, where their capacitance
 carries no supply ripple and both sides see equal drain voltages} 0 -40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MCL[3:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MCL[1:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l9 lab=OL}
 C {lab_pin.sym} -20 80 0 0 {name=l10 lab=VCN}
 C {lab_pin.sym} 20 110 0 1 {name=l11 lab=OLC}
 C {lab_pin.sym} 20 80 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MCR[3:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MCR[1:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 50 0 1 {name=l13 lab=VINT}
 C {lab_pin.sym} 280 80 0 0 {name=l14 lab=VCN}
 C {lab_pin.sym} 320 110 0 1 {name=l15 lab=VCR}

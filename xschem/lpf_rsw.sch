@@ -15,6 +15,8 @@ C {iopin.sym} -400 -350 0 0 {name=p8 lab=SR}
 C {iopin.sym} -400 -320 0 0 {name=p9 lab=GXL}
 C {iopin.sym} -400 -290 0 0 {name=p10 lab=GXR}
 C {opin.sym} -400 -260 0 0 {name=p11 lab=SLOW_BUF}
+C {iopin.sym} -400 -230 0 0 {name=p12 lab=RS}
+C {iopin.sym} -400 -200 0 0 {name=p13 lab=RF}
 T {----------------------------------------------------------------
 lpf_rsw.sch  range select, non-overlapping gate-line switches
 ----------------------------------------------------------------} -420 -820 0 0 0.4 0.4 {}
@@ -231,37 +233,60 @@ Ron far below the gate-line limit} 0 1060 0 0 0.3 0.3 {}
 T {ground, W=0.84 L=4
 GX at VSS in under 3 us
 Ioff about 1 pA at 85 C} 560 1060 0 0 0.3 0.3 {}
+T {column source rails} 0 1660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 1760 0 0 {name=MPRS L=0.5 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1730 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 40 1760 0 0 {name=l154 lab=GROUND_DELAY3}
+C {lab_pin.sym} 80 1790 0 1 {name=l155 lab=RS}
+C {lab_pin.sym} 80 1760 0 1 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1890 0 0 {name=MNRS L=0.5 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1860 0 1 {name=l157 lab=RS}
+C {lab_pin.sym} 40 1890 0 0 {name=l158 lab=GROUND_DELAY3}
+C {lab_pin.sym} 80 1920 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 80 1890 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1890 0 0 {name=MRF L=0.5 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1860 0 1 {name=l161 lab=RF}
+C {lab_pin.sym} 600 1890 0 0 {name=l162 lab=VDD}
+C {lab_pin.sym} 640 1920 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 640 1890 0 1 {name=l164 lab=VSS}
+T {RS follows the ground phase: VSS while the columns conduct,
+VDD while they idle, so their bottom units sit at V_GS = -VDD
+and the lift needs no bias node to charge the rail} 0 2000 0 0 0.3 0.3 {}
+T {always on, the same device as MNRS,
+so both rails see the same switch
+RS 2.9 uV and RF 0.3 uV above VSS in the
+high range at ff_hot, 85 C (offset bench)} 560 2000 0 0 0.3 0.3 {}
 T {splitter switches and dumps} 0 1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1400 0 0 {name=MSJL L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1370 0 1 {name=l153 lab=SL}
-C {lab_pin.sym} 40 1400 0 0 {name=l154 lab=SLOW_N}
-C {lab_pin.sym} 80 1430 0 1 {name=l155 lab=DL}
-C {lab_pin.sym} 80 1400 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 80 1370 0 1 {name=l165 lab=SL}
+C {lab_pin.sym} 40 1400 0 0 {name=l166 lab=SLOW_N}
+C {lab_pin.sym} 80 1430 0 1 {name=l167 lab=DL}
+C {lab_pin.sym} 80 1400 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=MSDL L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1370 0 1 {name=l157 lab=SL}
-C {lab_pin.sym} 600 1400 0 0 {name=l158 lab=SLOW_BUF}
-C {lab_pin.sym} 640 1430 0 1 {name=l159 lab=DML}
-C {lab_pin.sym} 640 1400 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 640 1370 0 1 {name=l169 lab=SL}
+C {lab_pin.sym} 600 1400 0 0 {name=l170 lab=SLOW_BUF}
+C {lab_pin.sym} 640 1430 0 1 {name=l171 lab=DML}
+C {lab_pin.sym} 640 1400 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1400 0 0 {name=MDML[13:0] L=4 W=36 nf=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1200 1370 0 1 {name=l161 lab=DML}
-C {lab_pin.sym} 1160 1400 0 0 {name=l162 lab=DML}
-C {lab_pin.sym} 1200 1430 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 1200 1400 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 1200 1370 0 1 {name=l173 lab=DML}
+C {lab_pin.sym} 1160 1400 0 0 {name=l174 lab=DML}
+C {lab_pin.sym} 1200 1430 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 1200 1400 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MSJR L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 1 {name=l165 lab=SR}
-C {lab_pin.sym} 280 1400 0 0 {name=l166 lab=SLOW_N}
-C {lab_pin.sym} 320 1430 0 1 {name=l167 lab=DR}
-C {lab_pin.sym} 320 1400 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 320 1370 0 1 {name=l177 lab=SR}
+C {lab_pin.sym} 280 1400 0 0 {name=l178 lab=SLOW_N}
+C {lab_pin.sym} 320 1430 0 1 {name=l179 lab=DR}
+C {lab_pin.sym} 320 1400 0 1 {name=l180 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 860 1400 0 0 {name=MSDR L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 1370 0 1 {name=l169 lab=SR}
-C {lab_pin.sym} 840 1400 0 0 {name=l170 lab=SLOW_BUF}
-C {lab_pin.sym} 880 1430 0 1 {name=l171 lab=DMR}
-C {lab_pin.sym} 880 1400 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 880 1370 0 1 {name=l181 lab=SR}
+C {lab_pin.sym} 840 1400 0 0 {name=l182 lab=SLOW_BUF}
+C {lab_pin.sym} 880 1430 0 1 {name=l183 lab=DMR}
+C {lab_pin.sym} 880 1400 0 1 {name=l184 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 1400 0 0 {name=MDMR[13:0] L=4 W=36 nf=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 1370 0 1 {name=l173 lab=DMR}
-C {lab_pin.sym} 1400 1400 0 0 {name=l174 lab=DMR}
-C {lab_pin.sym} 1440 1430 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 1440 1400 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 1440 1370 0 1 {name=l185 lab=DMR}
+C {lab_pin.sym} 1400 1400 0 0 {name=l186 lab=DMR}
+C {lab_pin.sym} 1440 1430 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1440 1400 0 1 {name=l188 lab=VSS}
 T {join, on but in the 1 Hz range
 nearly zero V_DS when off} 0 1480 0 0 0.3 0.3 {}
 T {dump, on in the 1 Hz range} 560 1480 0 0 0.3 0.3 {}

@@ -19,9 +19,9 @@ cref   ibias  0    1p
 
 * OTA blocks
 xbias  vdd 0 ibias tail ib vcn                           lpf_bias
-xcore  0 tail in sense dl dr sl sr gxl gxr olc vcr       lpf_core
+xcore  0 tail in sense dl dr sl sr gxl gxr olc vcr vdd rs rf lpf_core
 xpmir  vdd 0 vcn olc vcr vint gxr slb                    lpf_pmir
-xrsw   vdd 0 range slow dl dr sl sr gxl gxr slb          lpf_rsw
+xrsw   vdd 0 range slow dl dr sl sr gxl gxr slb rs rf    lpf_rsw
 
 * drive, sense and output held
 vdrive in     0    dc 0.55

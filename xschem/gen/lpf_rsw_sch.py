@@ -49,7 +49,8 @@ out += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S 
 # ports, in subckt order
 for k, (sym, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "RANGE"), ("ipin", "SLOW"),
                                 ("iopin", "DL"), ("iopin", "DR"), ("iopin", "SL"), ("iopin", "SR"),
-                                ("iopin", "GXL"), ("iopin", "GXR"), ("opin", "SLOW_BUF")]):
+                                ("iopin", "GXL"), ("iopin", "GXR"), ("opin", "SLOW_BUF"),
+                                ("iopin", "RS"), ("iopin", "RF")]):
     out.append(f"C {{{sym}.sym}} -400 {-560 + 30 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 
 rule = "-" * 64
@@ -84,6 +85,13 @@ for k, (side, d, g) in enumerate([("L", "DL", "GXL"), ("R", "DR", "GXR")]):
     mos(f"MG{side}", 620 + 240 * k, 980, g, "GROUND", "VSS", 0.84, 4)
 text(0, 1060, "join, W=0.42 L=4\nIoff about 1 pA at 85 C\nRon far below the gate-line limit")
 text(560, 1060, "ground, W=0.84 L=4\nGX at VSS in under 3 us\nIoff about 1 pA at 85 C")
+
+# column source rails
+text(0, 1660, "column source rails", 0.4)
+inverter("RS", 60, 1760, "GROUND_DELAY3", "RS", 1, 0.84, 0.5)
+mos("MRF", 620, 1890, "RF", "VDD", "VSS", 0.84, 0.5)
+text(0, 2000, "RS follows the ground phase: VSS while the columns conduct,\nVDD while they idle, so their bottom units sit at V_GS = -VDD\nand the lift needs no bias node to charge the rail")
+text(560, 2000, "always on, the same device as MNRS,\nso both rails see the same switch\nRS 2.9 uV and RF 0.3 uV above VSS in the\nhigh range at ff_hot, 85 C (offset bench)")
 
 # splitter switches and dumps
 text(0, 1300, "splitter switches and dumps", 0.4)
