@@ -60,7 +60,7 @@ T {VCR balance, 4 x 4 um MIM to VSS, about 32 fF
 The paired columns left OLC and VCR with equal capacitance, and the
 range-change glitch at ff_hot, 85 C rose to 1.05 mV (func bench).
 The old core's VCR carried about 15 fF more, which this restores
-with margin: 0.95 mV at ff_hot and 0.89 mV at ss_cold} 600 180 0 0 0.3 0.3 {}
+with margin: 0.94 mV at ff_hot and 0.88 mV at ss_cold} 600 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l23 lab=VCR}
 C {lab_pin.sym} 600 330 0 1 {name=l24 lab=VSS}
