@@ -60,7 +60,7 @@ set wr_vecnames
 * sed. id is the channel current and ibd the drain junction's. units lists
 * lpf_pmir's cascode units a side.
 set pmir    = m.xdut.xfilter.xpmir
-set units   = ( 0 1 2 3 )
+set units   = ( 0 1 )
 set scales  = ( 1.05 0.95 1 )
 set stems   = ( noise noise_slow )
 

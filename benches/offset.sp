@@ -77,7 +77,7 @@ print sys_offset_slow_mv
 * the loop sets against the two sides' difference, does not follow it either,
 * so a sample's rest holds it too. units lists lpf_pmir's cascode units.
 set pmir    = m.xdut.xfilter.xpmir
-set units   = ( 0 1 2 3 )
+set units   = ( 0 1 )
 set scales  = ( 1 1.05 0.95 )
 set mirror  = ( )
 foreach scale $scales

@@ -31,17 +31,17 @@ C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=OL}
 C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=or_[2:0],VINT}
 C {lab_pin.sym} 320 -260 0 1 {name=l8 lab=VDD}
 
-T {cascodes, four 0.5/4 units a side, gates on VCN
-four, not sixteen: a quarter of the cascodes' own junction leakage
+T {cascodes, two 0.5/4 units a side, gates on VCN
+two, not four: half the cascodes' own junction leakage at 85 C
 OL follows VDD through the diode stack, so the core's drains sit
 on OLC and VCR instead, both near 0.2 V, where their capacitance
 carries no supply ripple and both sides see equal drain voltages} 0 -40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MCL[3:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MCL[1:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l9 lab=OL}
 C {lab_pin.sym} -20 80 0 0 {name=l10 lab=VCN}
 C {lab_pin.sym} 20 110 0 1 {name=l11 lab=OLC}
 C {lab_pin.sym} 20 80 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MCR[3:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MCR[1:0] L=4 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 50 0 1 {name=l13 lab=VINT}
 C {lab_pin.sym} 280 80 0 0 {name=l14 lab=VCN}
 C {lab_pin.sym} 320 110 0 1 {name=l15 lab=VCR}
@@ -55,6 +55,15 @@ with a similar lag} 600 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 80 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 50 0 1 {name=l17 lab=VCR}
 C {lab_pin.sym} 600 110 0 1 {name=l18 lab=GXR}
+
+T {VCR balance, 4 x 4 um MIM to VSS, about 32 fF
+The paired columns left OLC and VCR with equal capacitance, and the
+range-change glitch at ff_hot, 85 C rose to 1.05 mV (func bench).
+The old core's VCR carried about 15 fF more, which this restores
+with margin: 0.94 mV at ff_hot and 0.88 mV at ss_cold} 600 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 1 {name=l23 lab=VCR}
+C {lab_pin.sym} 600 330 0 1 {name=l24 lab=VSS}
 
 T {SLOW charge, two 2 x 2 um MIM in series, about 4.8 fF
 from SLOW_BUF to OLC. A change of SLOW moves the mirror's current
