@@ -307,9 +307,9 @@ that covers it. The self-check's findings are kept with the self-check.
 The third range, the output cascodes and the charge return were reviewed
 again by reading their netlists and by single-bench runs (Design review of
 the lpf plan, section 6). The table below keeps the four findings on the
-benches and CI, with the repair taken and the run that covers each. The
-findings R22, R23 and R28, on the converter's kickback and on the 1 Hz
-range's leakage and shot noise at 85 C, are not repaired yet.
+benches and CI, and the three on the converter's kickback and on the 1 Hz
+range's leakage and shot noise at 85 C, with the repair taken and the run
+that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +320,33 @@ range's leakage and shot noise at 85 C, are not repaired yet.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R22
+     - The kit's MOS noise model leaves out the shot noise of junction and
+       off-channel current. At ff_hot, 85 C in the 1 Hz range about 49 pA
+       of leakage reaches VINT, and 2qI of it would lift the noise near its
+       80 uVrms limit.
+     - a row passed only by what the simulator leaves out
+     - The noise bench finds, from each run's own operating point, the
+       cascode channel current that does not follow a 5 % step of IBIAS and
+       the drain junction currents of the cascodes and stacks, and adds 2qI
+       of them at OL and VINT through noiseless current-controlled sources
+       that copy a 1 Ohm resistor's noise. It prints the noise with and
+       without the term.
+     - noise rows at every corner (noise bench, vn_uvrms with the term and
+       vn_plain_uvrms without); datasheet section 5
+   * - R23
+     - In the 1 Hz range at ff_hot, 85 C the idle divider columns sit only a
+       few n UT below the active ones, and the mirror carried 35.3 pA against
+       5.6 pA of signal on the design with four cascode units; its mismatch
+       gave an offset sigma of 7.26 mV.
+     - fails a row of the project's own
+     - The idle columns' sources on a rail RS that lpf_rsw lifts to VDD when
+       they idle, the fixed columns' sources on RF through an always-on copy
+       of the switch, column drains shared in pairs, two cascode units a side
+       with a two-unit VCN diode, and 32 fF on VCR for the glitch's balance.
+       The mirror carries 21.6 pA, 6.7 pA of it signal; offset sigma 3.35 mV.
+     - offset_sigma_slow_hot (offset bench, 30 samples at ff_hot, 85 C); the
+       bench prints mirror_leak_slow_pa and its parts; design notes 6.10
    * - R24
      - The 1 Hz range's ratio was sampled at tt alone, and its nominal value
        at ff_hot, 85 C, 10.27, sat about 2.5 sigma below 10.5.
@@ -339,8 +366,10 @@ range's leakage and shot noise at 85 C, are not repaired yet.
      - The func_slow bench changes SLOW four times and measures each
        excursion against the settled levels before and after. The buffered
        SLOW returns charge into OLC through two 2 um MIM squares in series.
-       Three attempts left 1.035 mV at ss_cold, listed as unmet: the first
-       dip is the high-to-low range change's own glitch.
+       Three attempts left 1.035 mV at ss_cold: the first dip is the
+       high-to-low range change's own glitch. The idle columns' source rail
+       and VCR's 32 fF balance capacitor of R23 brought it to 0.81, 0.97 and
+       0.82 mV at tt, ss_cold and ff_hot.
      - glitch_slow (func_slow bench, at most 1 mV, every corner); design
        notes 6.12
    * - R26
@@ -362,3 +391,17 @@ range's leakage and shot noise at 85 C, are not repaired yet.
        case's operating point once (24 s against 40 s a deck). The model's
        code is split by concern.
      - the `.ci/run` time that the README records; design notes 7.1 and 7.2
+   * - R28
+     - A converter that samples OUT on 10 pF reset to VSS (1 kHz, 100 us
+       track through 1 kOhm) pulls OUT about 0.7 V down at each sample.
+       TAIL followed OUT down, its extracted 2.04 pF (the splitter's units
+       in the pair's n-well) took about 200 us to recover, and the loop
+       integrated the kicks into a DC shift: the held value sat 17.6 mV
+       above IN in the high range at tt.
+     - fails in real use, an error at the converter above the offset sigma
+     - The splitter in an n-well of its own on VDD (TAIL 0.46 pF); the OTA
+       senses OUT through lpf_fbf, 4.1 MOhm and 1.7 pF, so the pair stays
+       near its linear range; a class-AB pull-up in lpf_buf that returns
+       OUT within 2 us.
+     - convert_err and convert_err_low (convert bench, every corner, at most
+       1 mV); `make convert-slow` for the 1 Hz range; design notes section 8

@@ -17,25 +17,32 @@ range against 4 in the low one. The high range's gate line and columns lag its
 transconductance and lift its corner about 3 %, so 39 columns rather than 40
 centre the corner ratio near 10.0. For the 1 Hz range a splitter of 49
 identical pfet_01v8 units a side sits between each pair drain and its divider,
-and SLOW sends 44 of them to a dump, so five of 49 feed the divider. Output
-cascodes hold both sides' column drains at the same low voltage, which keeps
-OL's capacitance off the node that follows VDD and balances the drains'
-leakage. A two-stage Miller buffer drives OUT, and the OTA senses OUT. The
+in an n-well of its own, and SLOW sends 44 of them to a dump, so five of 49
+feed the divider. Idle columns have their sources lifted to VDD on a rail of
+their own, and the fixed columns sit behind a matching always-on switch.
+Output cascodes hold both sides' column drains at the same low voltage, which
+keeps OL's capacitance off the node that follows VDD and balances the drains'
+leakage. A two-stage Miller buffer with a class-AB pull-up drives OUT, so a
+converter's sample is made up within about 2 us, and the OTA senses OUT
+through a 22 kHz low-pass (lpf_fbf). The
 input pair runs in moderate inversion, with an inversion coefficient of 0.111
 at tt, 27 C. The core (input pair, splitter and divider arrays) is drawn in
 Magic and every row of the filter runs with its extracted netlist in place.
 
 ## 1. Block diagram
 
+The blocks of lpf_top and the nets between them are drawn below.
+
 ```
  IN ----> INP  [ lpf_core: pfet pair -> splitter -> DL, DR -> nfet SP dividers ] --OLC--> [ lpf_pmir ] --+
-          INN <---------------------------------------------------------------+   --VCR-->  cascodes,    |
+          INN (FB) <---- [ lpf_fbf: 4.1 MOhm, 1.7 pF ] <-----------------------+   --VCR-->  cascodes,    |
                                                                               |             mirror       |
  IBIAS -> [ lpf_bias ] --TAIL--> pair tail, --VCN--> cascode gates             |                VINT <----+
-                       --IB----> [ lpf_buf ] <-------------------------------- | ------ VINT --+-- [ lpf_cap ]
+                       --IB----> [ lpf_buf, class-AB ] <---------------------- | ------ VINT --+-- [ lpf_cap ]
                                       |                                        |
                                       +------------> OUT ----------------------+------> converter, 10 pF
  RANGE, SLOW -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
+                            --RS, RF---> sources of the switched and the fixed columns
                             --SL, SR<---> splitter's switched units to DL, DR or the dumps
 ```
 

@@ -18,8 +18,9 @@ capacitor. Its transconductance is divided by series-parallel current copiers
 of identical nfet_01v8 units, as in "NanoWatt, sub-nS OTAs, with sub-10mV input
 offset, using series-parallel current copiers" (Arnaud, Fiorelli and
 Galup-Montoro, sections II and III). A two-stage Miller buffer copies the
-capacitor's voltage to OUT, and the OTA senses OUT, so the buffer's offset and
-1/f noise stay inside the loop.
+capacitor's voltage to OUT, and the OTA senses OUT through a low-pass of
+4.1 MOhm and 1.7 pF (lpf_fbf), so the buffer's offset and 1/f noise stay
+inside the loop.
 
 The range pin changes the copy factor by counting conducting columns. Each
 divider has 112 diode-connected units on its gate line and 39 identical columns
@@ -27,14 +28,19 @@ of five series units, every unit an nfet_01v8 of 0.5 um by 4 um. Four columns
 always conduct. The other 35 take their gates from a switched line that joins
 the gate line in the high range and sits at VSS in the low range. Every column
 runs at the same current in both ranges, so the DC ratio of the two copy
-factors is the count of 39 against 4. The gate lines and columns lag the
+factors is the count of 39 against 4. The switched columns' sources sit on a
+rail RS that lpf_rsw holds at VSS while they conduct and lifts to VDD while
+they idle, so an idle column's bottom unit is held off with its gate at -VDD
+from its source, and the fixed columns' sources sit on a rail RF behind an
+always-on copy of the same switch, so the ratio stays a count of units. The gate lines and columns lag the
 transconductance, so the corner ratio sits about 3 % above the core's DC ratio
 (9.65 from the core bench against 10.00 from the ac bench, extracted core, tt),
 near 10.0.
 
 The 1 Hz range divides the pair's current before the dividers. A splitter of
 49 pfet_01v8 units of 2 um by 8 um a side, with gates on VSS, sits between
-each pair drain and its divider. Five units a side always feed the divider,
+each pair drain and its divider, in an n-well of its own on VDD, so the
+pair's tail node carries only the pair's own well. Five units a side always feed the divider,
 and the other 44 feed it too unless SLOW is high, when lpf_rsw sends them to a
 dump diode held within 15 mV of the divider's gate line. The ratio of the low
 range to the 1 Hz range is then the count of 49 against 5, 9.8, which
@@ -43,10 +49,18 @@ leaves room for the rise that leakage gives the ratio at 85 C.
 Output cascodes of nfet_01v8 units hold the column drains of both sides at the
 same voltage, about 0.2 V, below a bias made in lpf_bias. The PMOS mirror's
 gate node follows VDD, and the cascodes keep the core's wiring and junction
-capacitance off it, which lifts the supply rejection from 36 dB to at least 72 dB, and
-the equal drain voltages cut the systematic offset at 85 C. A 55 fF
-capacitor from the right gate line to the right cascode's source returns the
-charge that the mirror's gates take at a range change.
+capacitance off it, which lifts the supply rejection from 36 dB to about 70 dB, and
+the equal drain voltages cut the systematic offset at 85 C. Two cascode
+units a side keep their junctions' leakage small against the 1 Hz range's
+signal. A 55 fF capacitor from the right gate line to the right cascode's
+source returns the charge that the mirror's gates take at a range change,
+and 32 fF from that source to VSS matches the left side's drain capacitance.
+
+The buffer's output stage pulls down with ten 2/2 nfet_01v8 units and pulls
+up with two 4/2 pfet_01v8 units whose gate is coupled to the first stage's
+output by 0.39 pF and held at the bias by an lvt pseudo-resistor. At rest
+the pull-up carries about 0.5 uA; when a converter's sample pulls OUT down,
+it gives 11 to 17 uA and returns OUT within 10 mV in about 2 us.
 
 The input pair is ten pfet_01v8 units of 2 um by 1 um a side, in moderate
 inversion, on a 13 nA tail (pair bench of the sign-off run, tt). The core, which
@@ -55,15 +69,18 @@ figure of section 4 is simulated with its extracted netlist in place.
 
 ## 2. Block diagram
 
+The blocks of lpf_top and the nets between them are drawn below.
+
 ```
  IN ----> INP  [ lpf_core: pfet pair -> splitter -> DL, DR -> nfet SP dividers ] --OLC--> [ lpf_pmir ] --+
-          INN <---------------------------------------------------------------+   --VCR-->  cascodes,    |
+          INN (FB) <---- [ lpf_fbf: 4.1 MOhm, 1.7 pF ] <-----------------------+   --VCR-->  cascodes,    |
                                                                               |             mirror       |
  IBIAS -> [ lpf_bias ] --TAIL--> pair tail, --VCN--> cascode gates             |                VINT <----+
-                       --IB----> [ lpf_buf ] <-------------------------------- | ------ VINT --+-- [ lpf_cap ]
+                       --IB----> [ lpf_buf, class-AB ] <---------------------- | ------ VINT --+-- [ lpf_cap ]
                                       |                                        |
                                       +------------> OUT ----------------------+------> converter, 10 pF
  RANGE, SLOW -> [ lpf_rsw ] --GXL, GXR--> gates of the 35 switched columns
+                            --RS, RF---> sources of the switched and the fixed columns
                             --SL, SR<---> splitter's switched units to DL, DR or the dumps
 ```
 

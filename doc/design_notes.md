@@ -709,12 +709,32 @@ span, so the 0.75 V figure is a stretch row.
 ### 6.10 Offset sigma in the 1 Hz range at 85 C
 
 The offset bench with 30 samples at ff_hot, 85 C gives an offset sigma in the
-1 Hz range far above the 2.40 mV at tt. Cause: at 85 C the drains on OLC
-leak about 30 pA, several times the range's own output current, and all of
-it passes the PMOS mirror, whose mismatch (about 3 % a sigma for stacks of
-four 2/8 units) turns it into a current error at VINT against a
-transconductance of 0.12 nS. In the low range the same error is a tenth as
-large at the input.
+1 Hz range far above the 2.40 mV at tt. Cause: at 85 C the core leaks
+several times the range's own output current into OLC, and all of it passes
+the PMOS mirror, whose mismatch (about 3 % a sigma for stacks of four 2/8
+units) turns it into a current error at VINT against a transconductance of
+0.12 nS. In the low range the same error is a tenth as large at the input.
+
+The first text of this note put the leakage on the drains on OLC alone. The
+offset bench now prints the mirror's current and its parts at ff_hot, 85 C in
+the 1 Hz range (mirror_slow_pa, mirror_signal_slow_pa, mirror_leak_slow_pa
+and the leak_*_slow_pa figures, from sense sources in the core's nets). The
+table below gives them for the design with four cascode units a side and for
+the kept design (extracted core, nominal run of the offset bench).
+
+| Part of the mirror's current         | Four cascodes | Kept design | Unit |
+|--------------------------------------|---------------|-------------|------|
+| Whole mirror current                 | 35.32         | 21.61       | pA   |
+| Signal, the range's own current      | 5.55          | 6.68        | pA   |
+| Idle columns' channel current        | 27.91 (1)     | 9.69        | pA   |
+| Idle columns' drain junctions        |               | 4.19        | pA   |
+| Fixed columns' drain junctions       |               | 0.46        | pA   |
+| Cascode junctions, both sides        | 2.55          | 1.28        | pA   |
+| VCN diode's junction                 | 0.70          | -0.70       | pA   |
+
+(1) The first run summed the columns' channel and drain-junction currents
+in one figure. The leakage is mostly the idle columns' channel current, not
+the junctions.
 
 Attempt 1: the first cut of the range, without cascodes, gave 7.75 mV
 (schematic).
@@ -725,14 +745,40 @@ sign-off run). They balance the drain voltages but leave the leakage on OLC.
 Attempt 3: mirror stacks of 4/8 units, twice the gate area, gave 5.55 mV but
 a range-change glitch of 2.09 mV at ff_hot (offset and func benches,
 extracted core), because the glitch follows the mirror's gate charge
-(section 6.5). That mirror was not kept.
+(section 6.5). That mirror was not kept. The four cascode units of section
+6.13 later took the cascodes' share down, and the row read 7.26 mV.
 
-The row stays unmet with 7.50 mV as the kept design's figure. The four
-cascode units of section 6.13 later took the cascodes' share of the leakage
-down, and the row read 7.26 mV on the samples of that design. Meeting both
-rows needs the leakage kept out of the mirror, for example idle columns that
-leak less than today's 0.72 pA each at 85 C, or a mirror whose mismatch does
-not grow as its gate charge falls.
+Attempt 4, kept: the idle columns' leakage cut at its source. The switched
+columns' sources moved to a rail RS that lpf_rsw drives with the ground phase,
+VSS while they conduct and VDD while they idle, so an idle column's bottom
+unit sits at a gate-source voltage of -VDD. The fixed columns' sources sit on
+RF through an always-on copy of the same switch, so the ratio stays a count
+of units. The drawn columns are paired in one strip with a shared middle
+drain, and the cascodes are two units a side, with a two-unit series diode
+for VCN. The table below gives the mirror's current at ff_hot, 85 C in the
+1 Hz range for each step alone and together (offset bench, extracted core).
+
+| Step                                   | Mirror current | Unit |
+|----------------------------------------|----------------|------|
+| Four cascodes, before                  | 35.3           | pA   |
+| Lifted source rail alone               | 31.0           | pA   |
+| Shared drains alone                    | 27.4           | pA   |
+| Two cascode units alone                | 34.0           | pA   |
+| Lifted rail and shared drains          | 22.9           | pA   |
+| All three, kept                        | 21.6           | pA   |
+| Switch in each idle column's drain     | 11.2           | pA   |
+
+The switch in each idle column's drain leaked least but was not kept: it
+puts a device in series with the dividing columns, so the ratio is no
+longer a count of identical units. With all three steps the idle columns'
+channel current falls from 27.9 pA to 9.7 pA, and it is still the largest
+part of the mirror's current that is not signal.
+
+Paired columns gave OLC and VCR equal capacitance, and the range-change glitch
+at ff_hot rose from 0.91 to 1.05 mV (func bench, extracted core). A 4 um MIM
+square, 32 fF, from VCR to VSS in lpf_pmir restores the balance: 0.50, 0.88
+and 0.94 mV at tt, ss_cold and ff_hot. offset_sigma_slow_hot reads 3.35 mV
+with 30 samples (offset bench, extracted core), within the 5 mV row.
 
 ### 6.11 Sampled ratio at every corner
 
