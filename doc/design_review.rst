@@ -400,7 +400,7 @@ that covers each.
        above IN in the high range at tt.
      - fails in real use, an error at the converter above the offset sigma
      - The splitter in an n-well of its own on VDD (TAIL 0.46 pF); the OTA
-       senses OUT through lpf_fbf, 4.1 MOhm and 1.7 pF, so the pair stays
+       senses OUT through lpf_fbf, 1.41 MOhm and 5.0 pF, so the pair stays
        near its linear range; a class-AB pull-up in lpf_buf that returns
        OUT within 2 us.
      - convert_err and convert_err_low (convert bench, every corner, at most

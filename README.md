@@ -35,7 +35,7 @@ The blocks of lpf_top and the nets between them are drawn below.
 
 ```
  IN ----> INP  [ lpf_core: pfet pair -> splitter -> DL, DR -> nfet SP dividers ] --OLC--> [ lpf_pmir ] --+
-          INN (FB) <---- [ lpf_fbf: 4.1 MOhm, 1.7 pF ] <-----------------------+   --VCR-->  cascodes,    |
+          INN (FB) <---- [ lpf_fbf: 1.41 MOhm, 5.0 pF ] <--------------------+   --VCR-->  cascodes,    |
                                                                               |             mirror       |
  IBIAS -> [ lpf_bias ] --TAIL--> pair tail, --VCN--> cascode gates             |                VINT <----+
                        --IB----> [ lpf_buf, class-AB ] <---------------------- | ------ VINT --+-- [ lpf_cap ]
@@ -174,6 +174,7 @@ The targets below are run by hand and never by CI.
 | make layout-png | doc/layout.png from that GDS                                             | doc/             |
 | make plots      | the datasheet's curves and model records from the last whole run of signoff/lpf.toml | doc/ |
 | make area       | the gate and MIM area of the blocks that are not drawn                   | stdout           |
+| make convert-slow | the converter-load bench in the 1 Hz range at tt, ss_cold and ff_hot, about 40 minutes a corner | build/convert/ |
 
 The crossing corners are defined in benches/crossings.toml, outside signoff/,
 because CI runs every configuration in signoff/. The crossings and mismatch
@@ -187,7 +188,7 @@ The project is laid out as below.
 |--------------|-----------------------------------------------------------------------------------------------------|
 | xschem/      | leaf schematics, one block a file; gen/ holds two schematic generators                              |
 | spice/       | lpf_top and lpf_filter, the block wiring with estimated wire loads                                  |
-| benches/     | ngspice decks (ac, offset, thd, noise, idd, func, func_slow, stab, pair, droop, psrr, core), post scripts, crossing corners |
+| benches/     | ngspice decks (ac, offset, thd, noise, idd, func, func_slow, stab, pair, droop, psrr, convert, convert_slow, core), post scripts, crossing and converter corners |
 | benches/model/ | the model bench's block decks (OTA transfer, small signal, noise, range-change charge, range change); benches/model_bench.py runs them |
 | benches/dev/ | device and probe decks behind the design notes                                                      |
 | lpf/         | corner, THD, band-noise, settling, supply-tone and operating-point measurements, and the model of the loop, in Python |

@@ -19,7 +19,7 @@ of identical nfet_01v8 units, as in "NanoWatt, sub-nS OTAs, with sub-10mV input
 offset, using series-parallel current copiers" (Arnaud, Fiorelli and
 Galup-Montoro, sections II and III). A two-stage Miller buffer copies the
 capacitor's voltage to OUT, and the OTA senses OUT through a low-pass of
-4.1 MOhm and 1.7 pF (lpf_fbf), so the buffer's offset and 1/f noise stay
+1.41 MOhm of high_po and 5.0 pF (lpf_fbf), so the buffer's offset and 1/f noise stay
 inside the loop.
 
 The range pin changes the copy factor by counting conducting columns. Each
@@ -73,7 +73,7 @@ The blocks of lpf_top and the nets between them are drawn below.
 
 ```
  IN ----> INP  [ lpf_core: pfet pair -> splitter -> DL, DR -> nfet SP dividers ] --OLC--> [ lpf_pmir ] --+
-          INN (FB) <---- [ lpf_fbf: 4.1 MOhm, 1.7 pF ] <-----------------------+   --VCR-->  cascodes,    |
+          INN (FB) <---- [ lpf_fbf: 1.41 MOhm, 5.0 pF ] <--------------------+   --VCR-->  cascodes,    |
                                                                               |             mirror       |
  IBIAS -> [ lpf_bias ] --TAIL--> pair tail, --VCN--> cascode gates             |                VINT <----+
                        --IB----> [ lpf_buf, class-AB ] <---------------------- | ------ VINT --+-- [ lpf_cap ]
@@ -250,6 +250,30 @@ leaving it out put the high corner 5 % low (design notes, section 5.1). In the
 1 Hz range at 85 C the output conductance, from drain leakage, is a larger
 part of the transconductance than in the other ranges.
 
+The kit's MOS model gives the drain junctions and the off channels no shot
+noise, and in the 1 Hz range at 85 C their current at OL and VINT is larger
+than the signal current of the pair. The noise bench therefore adds 2qI at
+OL and at VINT. It finds each node's leakage from the run's own operating
+points: three points at IBIAS times 1.05, 0.95 and 1 give the part of the
+cascodes' channel current that follows the bias, which is signal, and the
+rest, with the cascodes' drain junctions and the drain junction of the stack
+unit on the node, is leakage. A noiseless F source copies the 4kT/R noise
+current of a shorted 1 Ohm resistor into each node with a gain of
+sqrt(qI/2kT), so the density is 2qI at the run's temperature, and the copy
+adds no DC current and no conductance. The bench prints the noise with and
+without the term, and the noise rows judge the noise with it. The table
+below gives the leakage and the noise from 0.1 Hz to 1 kHz of the noise
+bench of the sign-off run of commit 321b179 (extracted core).
+
+| Figure                               | tt    | ss_cold | ff_hot | Unit  |
+|--------------------------------------|-------|---------|--------|-------|
+| Leakage at VINT, low range           | 1.51  | 1.04    | 20.0   | pA    |
+| Leakage at VINT, 1 Hz range          | 0.27  | 0.15    | 17.5   | pA    |
+| Noise, low range, kit's models alone | 44.54 | 41.74   | 48.21  | uVrms |
+| Noise, low range, with 2qI           | 44.65 | 41.82   | 49.67  | uVrms |
+| Noise, 1 Hz range, kit's models alone| 43.56 | 40.35   | 55.11  | uVrms |
+| Noise, 1 Hz range, with 2qI          | 43.75 | 40.47   | 64.88  | uVrms |
+
 The model also gives the records that the benches can't hold. They come from
 `make plots`, which rebuilds the model from the block data of the sign-off
 run at tt. The table below gives the output noise down to 10 mHz and its two
@@ -318,12 +342,13 @@ size is written beside the device in its schematic.
 
 | Block    | Devices                                                                                   |
 |----------|-------------------------------------------------------------------------------------------|
-| lpf_core | pair 2 x 10 pfet_01v8 2/1; splitter 2 x 49 pfet_01v8 2/8; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4 |
-| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks; cascodes 2 x 4 nfet_01v8 0.5/4; 5 um x 5 um MIM from GXR to VCR; two 2 um x 2 um MIM in series from SLOW_BUF to OLC |
-| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode 40 and tail source 49 pfet_01v8 2/4; cascode bias 36 pfet_01v8 2/4 into one nfet_01v8 0.5/4 |
-| lpf_rsw  | input gates with SLOW over RANGE, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 gate-line switches, 0.42/4 splitter switches, 2 x 14 nfet_01v8 36/4 dump diodes |
+| lpf_core | pair 2 x 10 pfet_01v8 2/1 in an n-well on TAIL; splitter 2 x 49 pfet_01v8 2/8 in an n-well on VDD; dividers 2 x 112 input and 2 x 39 columns of 5 nfet_01v8 0.5/4, column drains shared in pairs |
+| lpf_pmir | 2 x 4 pfet_01v8 2/8 in series stacks; cascodes 2 x 2 nfet_01v8 0.5/4; 5 um x 5 um MIM from GXR to VCR and 4 um x 4 um from VCR to VSS; two 2 um x 2 um MIM in series from SLOW_BUF to OLC |
+| lpf_bias | 10 + 1 + 5 nfet_01v8 2/8 from IBIAS; tail diode 40 and tail source 49 pfet_01v8 2/4; cascode bias 36 pfet_01v8 2/4 into two nfet_01v8 0.5/4 in series |
+| lpf_rsw  | input gates with SLOW over RANGE, cross-coupled NOR with L = 4 delay stages, 0.42/4 and 0.84/4 gate-line switches, source-rail inverter 1/0.5 and 0.84/0.5 on RS, always-on 0.84/0.5 on RF, 0.42/4 splitter switches, 2 x 14 nfet_01v8 36/4 dump diodes |
 | lpf_cap  | 16 cap_mim_m3_1 of 25 um x 25 um, 20 pF                                                  |
-| lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4, 10-unit output stage, 1.5 pF Miller MIM         |
+| lpf_fbf  | 20 high_po 0.35/70 in series, 1.41 MOhm; 50 um x 50 um MIM to VSS, 5.0 pF              |
+| lpf_buf  | pfet_01v8_lvt pair 4/16, nfet mirror 4/4; pull-down 10 nfet_01v8 2/2; class-AB pull-up 2 pfet_01v8 4/2 on PG, coupled from N2 by a 14 um x 14 um MIM and held at IB by an lvt 0.42/4 with four replica units and a 0.42/8 bias; 27 um x 27 um Miller MIM |
 
 The drawn core (lpf_core.area_um2 from `signoff run signoff/lpf_core.toml`) is
 57,108 um2, 327.6 um by 174.4 um, with the pair and splitter rows above the

@@ -1198,7 +1198,7 @@ buf_pm 74.7 to 77.5 deg.
 
 The table below gives the held value's error against IN with the splitter's
 own n-well, the low-pass and the class-AB pull-up together. The 1 Hz range's
-run (make convert-slow) takes about 40 minutes a corner and runs outside CI.
+run (make convert-slow) takes about 70 minutes a corner alone and runs outside CI.
 
 | Range | tt, 27 C | ss_cold, -40 C | ff_hot, 85 C | Unit |
 |-------|----------|----------------|--------------|------|
