@@ -51,11 +51,12 @@ csamp  cs     0    10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(cs) v(in)
 
 * high range, 30 samples, about 18 time constants at ss_cold
 alterparam rsel = 1
 reset
+* a reset drops the save list, so it follows each reset
+save v(out) v(cs) v(in)
 tran 10u 30m 0 20u
 wrdata convert_high.dat v(out) v(cs) v(in)
 
@@ -64,6 +65,8 @@ wrdata convert_high.dat v(out) v(cs) v(in)
 * unloaded operating point, and is within 1 uV of its 250-sample value here.
 alterparam rsel = 0
 reset
+* a reset drops the save list, so it follows each reset
+save v(out) v(cs) v(in)
 tran 10u 120m 0 20u
 wrdata convert_low.dat v(out) v(cs) v(in)
 .endc

@@ -52,11 +52,12 @@ csamp  cs     0    10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(cs) v(in)
 
 * 1 Hz range, 1200 samples, about five time constants at ss_cold
 alterparam ssel = 1
 reset
+* a reset drops the save list, so it follows each reset
+save v(out) v(cs) v(in)
 tran 10u 1.2 0 20u
 wrdata convert_slow.dat v(out) v(cs) v(in)
 .endc

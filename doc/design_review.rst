@@ -333,7 +333,7 @@ that covers each.
        that copy a 1 Ohm resistor's noise. It prints the noise with and
        without the term.
      - noise rows at every corner (noise bench, vn_uvrms with the term and
-       vn_plain_uvrms without); datasheet section 5
+       vn_plain_uvrms without); datasheet section 6
    * - R23
      - In the 1 Hz range at ff_hot, 85 C the idle divider columns sit only a
        few n UT below the active ones, and the mirror carried 35.3 pA against
@@ -344,7 +344,8 @@ that covers each.
        they idle, the fixed columns' sources on RF through an always-on copy
        of the switch, column drains shared in pairs, two cascode units a side
        with a two-unit VCN diode, and 32 fF on VCR for the glitch's balance.
-       The mirror carries 21.6 pA, 6.7 pA of it signal; offset sigma 3.35 mV.
+       The mirror carries 21.6 pA, 5.5 pA of it signal, and the offset
+       sigma is 3.35 mV (sign-off run of commit 44de416).
      - offset_sigma_slow_hot (offset bench, 30 samples at ff_hot, 85 C); the
        bench prints mirror_leak_slow_pa and its parts; design notes 6.10
    * - R24
@@ -402,6 +403,7 @@ that covers each.
      - The splitter in an n-well of its own on VDD (TAIL 0.46 pF); the OTA
        senses OUT through lpf_fbf, 1.41 MOhm and 5.0 pF, so the pair stays
        near its linear range; a class-AB pull-up in lpf_buf that returns
-       OUT within 2 us.
+       OUT within 2 us. The held value now lies within 0.27 mV of IN in the
+       high and low ranges at every corner (sign-off run of commit 44de416).
      - convert_err and convert_err_low (convert bench, every corner, at most
        1 mV); `make convert-slow` for the 1 Hz range; design notes section 8

@@ -1045,6 +1045,11 @@ glitch_slow 1.052 mV and a 1 Hz offset sigma of 7.06 mV at ff_hot, 85 C
 (func, func_slow and offset benches), and a core of 397.6 um by 174.4 um that
 passed its sign-off.
 
+The feedback low-pass of section 8.3 lifts the ratio by about 0.45 % at
+tt. In the sign-off run of commit 44de416 the 30 samples at
+ss_cold, -40 C reach from 9.486 (sample 26) to 10.293, and fc_ratio_sampled_cold
+is still listed as unmet with 9.486.
+
 ## 7. Run time and bench windows
 
 A clean clone's `.ci/run` ran once in 30.5 minutes on a quiet machine and
@@ -1107,6 +1112,20 @@ decks at once a corner, six in all. The next clean clone's run stopped at
 the model bench's transfer at ss_cold (section 5.9), and the clean clone's
 `.ci/run` of commit dd21457, with an empty HOME, then passed in 1,173 s.
 
+### 7.5 Converter bench past the time-out
+
+In the sign-off run of commit 321b179 the converter bench, 30 samples in the
+high range and 250 in the low range one after the other, took 28.9 minutes
+at tt beside the convert-slow runs, and its run at ff_hot passed signoff's
+30-minute time-out. Cause: a 1 kHz sampling record costs about 3.5 s of one
+core for each millisecond, alone, with the extracted core, and the low range
+held 13 time constants at ss_cold. Fix: the low range's record is 120
+samples, about 5 time constants at ss_cold. In that run's 250-sample records
+the held value at sample 120 lay within 0.1 uV of sample 250's at tt and
+within 0.4 uV at ss_cold. A maximum step of 100 us in place of 20 us cut the
+high range's run at tt only from 105 s to 89 s and moved its figure by
+0.03 uV, so the step stays at 20 us.
+
 ## 8. Sampling converter on OUT
 
 The converter-load bench (benches/convert.sp) samples OUT on 10 pF at 1 kHz,
@@ -1144,7 +1163,7 @@ fc_ratio 10.01).
 With 0.46 pF on TAIL the kick's charge is still about C_TAIL times the 0.5 V
 that TAIL follows, which is about 1.2 mV of shift at the pair's
 transconductance, whatever the dip's length. The OTA now senses OUT through
-lpf_fbf, 4.1 MOhm of xhigh_po and a MIM to VSS. Spread over the filter's
+lpf_fbf, 4.1 MOhm of xhigh_po (high_po since section 8.5) and a MIM to VSS. Spread over the filter's
 time constant, the dip stays near the pair's linear range and TAIL moves only
 a few millivolts, so the loop holds OUT's mean at IN and the shift left is
 the dip's area over the sampling period.
@@ -1194,13 +1213,43 @@ cut it from 35 mV to 29 mV but slowed the settling to 1 mV from 13.5 us to
 16 us, and was not kept. psrr reads 69.6 dB at tt (73.9 dB before), and
 buf_pm 74.7 to 77.5 deg.
 
-### 8.5 Converter figures
+### 8.5 False operating point of the feedback resistor
+
+The sign-off run of commit 321b179 voided the ac bench at ss_cold, 27 C
+and at ss_cold, -40 C in sample 14: the gain at 1 mHz read 5.8e-12 in the
+high range at IN 0.70 V, and five of the sample's nine cases were dead. An
+op of the first case gave OUT at 2.60 V, FB at -4.98e9 V and 1 mA from the
+supply. Cause: the kit's xhigh_po model scales its body resistance by
+1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 = -0.1228, which turns
+negative above about 490 V across a 70 um strip, and gmin stepping can
+settle on such a state. It showed only with signoff's start-up file, and a
+nodeset on FB did not move it. Fix: lpf_fbf is now twenty 0.35 um by 70 um
+strips of high_po, a linear resistor model with its temperature
+coefficient, 1.41 MOhm, with a 50 um by 50 um MIM of 5.0 pF, so the pole
+stays at 22 kHz. The ac bench at ss_cold, 27 C then gave fc_ratio 10.015 to
+10.018 (`signoff sim signoff/lpf.toml ac --corner ss_cold --at temp=27`),
+and the converter bench's high range at tt 0.167 mV, as before. The
+resistor's 4kTR noise falls from 260 to 150 nV/rtHz.
+
+### 8.6 Converter figures
 
 The table below gives the held value's error against IN with the splitter's
-own n-well, the low-pass and the class-AB pull-up together. The 1 Hz range's
-run (make convert-slow) takes about 70 minutes a corner alone and runs outside CI.
+own n-well, the low-pass on high_po and the class-AB pull-up together, from
+the convert bench of the sign-off run of commit 44de416 and, for the 1 Hz
+range, from `make convert-slow` on the same commit. The 1 Hz range's run
+takes about 70 minutes a corner alone and runs outside CI.
 
 | Range | tt, 27 C | ss_cold, -40 C | ff_hot, 85 C | Unit |
 |-------|----------|----------------|--------------|------|
-| High  | 0.166    | 0.063          | 0.258        | mV   |
-| Low   | 0.170    | 0.084          | 0.298        | mV   |
+| High  | 0.167    | 0.064          | 0.254        | mV   |
+| Low   | 0.167    | 0.083          | 0.269        | mV   |
+| 1 Hz  | 0.183    | not finished   | not finished | mV   |
+
+The 1 Hz range's run at tt held OUT 0.164 mV above IN and the sample 0.183
+mV above it. Its runs at ss_cold and ff_hot did not finish within the 90
+minutes that the make target then allowed (patience 3) beside the sign-off
+run, and have no figure yet. Each of the three runs had grown to about
+6.8 GB, because the deck's save list stood before its reset, which drops
+it, so every node was kept. The converter decks now save after each reset:
+the high range's run at tt then stays at 0.86 GB with the same figure to
+0.01 uV, and the make target allows 120 minutes a run (patience 4).
