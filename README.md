@@ -168,7 +168,9 @@ make test         # pytest, signoff run on each configuration, pending list
 Both install the Python packages of requirements.txt (numpy, scipy, pytest)
 first. CI runs `bash .ci/run`, which installs the Debian packages it needs and
 then runs `make test`. A clean clone's `.ci/run` with an empty HOME passed in
-19.6 minutes (1,173 s) on this machine's 8 cores at commit dd21457.
+50.3 minutes (3,018 s) on this machine's 8 cores at commit 4c3b0fe, above
+the 45 minutes that CI is given; doc/design_notes.md, section 7.6, gives
+where the time goes and the routes to cut it, which are not yet taken.
 `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench while
 designing. Every bench's post step (benches/post_op.py) fails a run
 whose operating point came from ngspice's transient fallback.

@@ -1126,6 +1126,25 @@ within 0.4 uV at ss_cold. A maximum step of 100 us in place of 20 us cut the
 high range's run at tt only from 105 s to 89 s and moved its figure by
 0.03 uV, so the step stays at 20 us.
 
+### 7.6 Clean clone's run past 45 minutes
+
+The clean clone's `.ci/run` of commit 4c3b0fe, with an empty HOME, passed
+in 50.3 minutes (3,018 s) on this machine's 8 cores, above the 45 minutes
+that CI is given. The whole run of signoff/lpf.toml spent 2,482 s on its
+rows and 261 s on its faults, and signoff/lpf_core.toml runs after it.
+Where the time went, from the run folders' times: each ac run took about
+1 minute, and the ac bench runs 99 of them (30 samples at each of three
+corners, and nine temperatures), beside 61 offset runs, the converter
+bench (about 11 minutes a corner) and the thd bench (about 12 minutes a
+corner). signoff starts the benches in the order in which the rows first
+name them, and the supply-rejection bench, named last, ran alone at the end
+for about 6 minutes. Not yet repaired. The routes, in order: the ac and
+offset decks change their sources with alter in place of alterparam and
+reset, which reloads the circuit for each of the nine cases (section 7.2
+found the reload to be most of a case's time); the psrr row among the first
+of the project's rows; lpf_core's configuration beside the filter's, once
+the memory of both is measured.
+
 ## 8. Sampling converter on OUT
 
 The converter-load bench (benches/convert.sp) samples OUT on 10 pF at 1 kHz,
