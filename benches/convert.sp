@@ -62,7 +62,8 @@ wrdata convert_high.dat v(out) v(cs) v(in)
 
 * low range, 120 samples, about 5 time constants at ss_cold
 * The held value's shift builds up with the range's time constant from the
-* unloaded operating point, and is within 1 uV of its 250-sample value here.
+* unloaded operating point. In 250-sample runs at tt and ss_cold it lay
+* within 0.4 uV of its final value here; ff_hot's 250-sample run timed out.
 alterparam rsel = 0
 reset
 * a reset drops the save list, so it follows each reset

@@ -220,8 +220,8 @@ pull-up of lpf_buf returns OUT within 10 mV about 2 us after each sample,
 and lpf_fbf spreads the dip over 7 us before the pair sees it, so the loop
 holds OUT's mean at IN. The table below gives the held value's error against
 IN once the loop has settled, from the convert bench of the sign-off run of
-commit 44de416 and, for the 1 Hz range, from `make convert-slow`, whose
-record of 1.2 s runs outside CI. Its runs at ss_cold and ff_hot did not
+commit 44de416 and, for the 1 Hz range, from `make convert-slow` on the
+same commit, whose record of 1.2 s runs outside CI. Its runs at ss_cold and ff_hot did not
 finish within that target's time limit and have no figure yet (design notes,
 section 8.6).
 

@@ -1143,7 +1143,11 @@ offset decks change their sources with alter in place of alterparam and
 reset, which reloads the circuit for each of the nine cases (section 7.2
 found the reload to be most of a case's time); the psrr row among the first
 of the project's rows; lpf_core's configuration beside the filter's, once
-the memory of both is measured.
+the memory of both is measured. The model bench, a command bench, took
+27.4, 28.5 and 24.2 minutes at tt, ss_cold and ff_hot in the sign-off run
+of commit 44de416 beside three convert-slow runs, close to signoff's
+30-minute time-out; a busy machine can fail it. Its decks run two at once
+a corner since section 7.4; more at once needs the memory measured first.
 
 ## 8. Sampling converter on OUT
 
