@@ -403,7 +403,15 @@ that covers each.
      - The splitter in an n-well of its own on VDD (TAIL 0.46 pF); the OTA
        senses OUT through lpf_fbf, 1.41 MOhm and 5.0 pF, so the pair stays
        near its linear range; a class-AB pull-up in lpf_buf that returns
-       OUT within 2 us. The held value now lies within 0.27 mV of IN in the
+       OUT within 10 mV in about 2 us and within 1 mV in about 13.5 us.
+       The held value now lies within 0.27 mV of IN in the
        high and low ranges at every corner (sign-off run of commit 44de416).
      - convert_err and convert_err_low (convert bench, every corner, at most
        1 mV); `make convert-slow` for the 1 Hz range; design notes section 8
+   * - R29
+     - The datasheet omitted OUT's overshoot after a converter's sample,
+       and printed beside the SLOW-change row only the range-change
+       glitch's definition.
+     - misleads a user
+     - Datasheet sections 1, 4 and 5 and the README state both as measured.
+     - design notes 8.4 and 6.12

@@ -22,9 +22,9 @@ feed the divider. Idle columns have their sources lifted to VDD on a rail of
 their own, and the fixed columns sit behind a matching always-on switch.
 Output cascodes hold both sides' column drains at the same low voltage, which
 keeps OL's capacitance off the node that follows VDD and balances the drains'
-leakage. A two-stage Miller buffer with a class-AB pull-up drives OUT, so a
-converter's sample is made up within about 2 us, and the OTA senses OUT
-through a 22 kHz low-pass (lpf_fbf). The
+leakage. A two-stage Miller buffer with a class-AB pull-up drives OUT, and
+OUT settles within 1 mV about 13.5 us after a converter's sample. The OTA
+senses OUT through a 22 kHz low-pass (lpf_fbf). The
 input pair runs in moderate inversion, with an inversion coefficient of 0.119
 at tt, 27 C. The core (input pair, splitter and divider arrays) is drawn in
 Magic and every row of the filter runs with its extracted netlist in place.
@@ -92,7 +92,7 @@ the corner rows also over -40 C, 27 C and 85 C at each.
 | Track error at tt, 1 Hz range         | 5             | 0.10     |       | mV    | met, extracted core   |
 | Track error, 1 Hz range, every corner | 10            | 0.10     | 0.47  | mV    | met, extracted core   |
 | Range-change glitch                   | 1             | 0.49     | 0.94  | mV    | met, extracted core   |
-| SLOW-change glitch                    | 1             | 0.81     | 0.97  | mV    | met, extracted core   |
+| SLOW-change glitch outside the settled band | 1       | 0.81     | 0.97  | mV    | met, extracted core   |
 | Supply rejection, 50 Hz, three ranges | 60 minimum    | 70.9     | 70.1  | dB    | met, extracted core   |
 | Converter's sample against IN, high range | 1         | 0.17     | 0.25  | mV    | met, extracted core   |
 | Converter's sample against IN, low range  | 1         | 0.17     | 0.27  | mV    | met, extracted core   |

@@ -61,7 +61,10 @@ The buffer's output stage pulls down with ten 2/2 nfet_01v8 units and pulls
 up with two 4/2 pfet_01v8 units whose gate is coupled to the first stage's
 output by 0.39 pF and held at the bias by an lvt pseudo-resistor. At rest
 the pull-up carries about 0.5 uA; when a converter's sample pulls OUT down,
-it gives 11 to 17 uA and returns OUT within 10 mV in about 2 us.
+it gives 11 to 17 uA and returns OUT within 10 mV about 2 us after each
+sample; OUT then overshoots by 26 to 36 mV and settles within 1 mV after
+about 13.5 us (design notes, section 8.4). A converter must track OUT for at
+least that long; the converter rows of section 4 are for 100 us of tracking.
 
 The input pair is ten pfet_01v8 units of 2 um by 1 um a side, in moderate
 inversion, on a 13 nA tail (pair bench of the sign-off run, tt). The core, which
@@ -153,7 +156,7 @@ each figure: "extracted" is a transistor run with the extracted core, and
 | Settled track error, low and high ranges    | 5 tt, 10 all   | 0.11    | 0.15   | ff_hot           | mV    | extracted |
 | Settled track error, 1 Hz range             | 5 tt, 10 all   | 0.10    | 0.47   | ff_hot           | mV    | extracted |
 | Range-change glitch, low and high ranges    | 1              | 0.49    | 0.94   | ff_hot           | mV    | extracted |
-| SLOW-change glitch, four changes            | 1              | 0.81    | 0.97   | ss_cold          | mV    | extracted |
+| SLOW-change glitch outside the settled band | 1              | 0.81    | 0.97   | ss_cold          | mV    | extracted |
 | Supply rejection at 50 Hz, three ranges     | 60 minimum     | 70.9    | 70.1   | ff_hot           | dB    | extracted |
 | Converter's sample against IN, high range   | 1              | 0.17    | 0.25   | ff_hot           | mV    | extracted |
 | Converter's sample against IN, low range    | 1              | 0.17    | 0.27   | ff_hot           | mV    | extracted |
@@ -172,9 +175,13 @@ low-pass put the mean 2.3 sigma above 9.5, with 3 of 300 below it (design
 notes, sections 6.14 and 6.15). It is listed as unmet. The stretch row on
 Gm at 0.75 V, 50 mV above the span, is missed because the tail source leaves
 saturation there. The model rows are the larger error over the three ranges
-and the input levels 0.40, 0.55 and 0.70 V. The glitch is the larger excursion
-of OUT within 20 ms after each change between the low and high ranges, with IN
-held. The mirror's current that is not signal is the offset bench's
+and the input levels 0.40, 0.55 and 0.70 V. The range-change glitch is the
+larger excursion of OUT within 20 ms after each change between the low and
+high ranges, with IN held. The SLOW-change glitch is the excursion of OUT outside
+the band between its settled levels before and after each change of SLOW,
+rising and falling with RANGE low and high, with IN at 0.70 V. OUT also steps
+by the difference between the two ranges' systematic offsets in the table
+above. The mirror's current that is not signal is the offset bench's
 mirror_leak_slow_pa, its whole current in the 1 Hz range less the part that
 follows IBIAS, at 85 C (typical: tt, 85 C). The noise rows include the shot
 noise of the leakage (section 6); the converter rows are described in
@@ -217,8 +224,11 @@ sample. The convert bench samples OUT on 10 pF at 1 kHz, tracking for 100 us
 through a 1 kOhm switch and resetting the capacitor to VSS between samples,
 with IN at 0.70 V from 5 kOhm, where the dip is deepest. The class-AB
 pull-up of lpf_buf returns OUT within 10 mV about 2 us after each sample,
-and lpf_fbf spreads the dip over 7 us before the pair sees it, so the loop
-holds OUT's mean at IN. The table below gives the held value's error against
+overshoots by 26 to 36 mV, and settles within 1 mV after about 13.5 us
+(design notes, section 8.4). A converter must track OUT for at least that
+long; the converter rows below are for 100 us of tracking. lpf_fbf spreads
+the dip over 7 us before the pair sees it, so the loop holds OUT's mean at
+IN. The table below gives the held value's error against
 IN once the loop has settled, from the convert bench of the sign-off run of
 commit 44de416 and, for the 1 Hz range, from `make convert-slow` on the
 same commit, whose record of 1.2 s runs outside CI. Its runs at ss_cold and ff_hot did not
