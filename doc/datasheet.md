@@ -61,9 +61,9 @@ The buffer's output stage pulls down with ten 2/2 nfet_01v8 units and pulls
 up with two 4/2 pfet_01v8 units whose gate is coupled to the first stage's
 output by 0.39 pF and held at the bias by an lvt pseudo-resistor. At rest
 the pull-up carries about 0.5 uA; when a converter's sample pulls OUT down,
-it gives 11 to 17 uA and returns OUT within 10 mV about 2 us after each
-sample; OUT then overshoots by 26 to 36 mV and settles within 1 mV after
-about 13.5 us (design notes, section 8.4). A converter must track OUT for at
+it gives 11 to 17 uA and returns OUT within 10 mV 1.4 to 1.7 us after each
+sample; OUT then overshoots by 24 to 34 mV and stays within 1 mV from 12.2
+to 13.3 us after the sample (section 5). A converter must track OUT for at
 least that long; the converter rows of section 4 are for 100 us of tracking.
 
 The input pair is ten pfet_01v8 units of 2 um by 1 um a side, in moderate
@@ -223,12 +223,25 @@ A converter that samples OUT on its own capacitor pulls OUT down at each
 sample. The convert bench samples OUT on 10 pF at 1 kHz, tracking for 100 us
 through a 1 kOhm switch and resetting the capacitor to VSS between samples,
 with IN at 0.70 V from 5 kOhm, where the dip is deepest. The class-AB
-pull-up of lpf_buf returns OUT within 10 mV about 2 us after each sample,
-overshoots by 26 to 36 mV, and settles within 1 mV after about 13.5 us
-(design notes, section 8.4). A converter must track OUT for at least that
-long; the converter rows below are for 100 us of tracking. lpf_fbf spreads
-the dip over 7 us before the pair sees it, so the loop holds OUT's mean at
-IN. The table below gives the held value's error against
+pull-up of lpf_buf returns OUT within 10 mV, then OUT overshoots and
+settles; a converter must track OUT until it has settled, and the converter
+rows are for 100 us of tracking. The table below gives OUT's recovery after
+the last sample of each record, the same in the high and low ranges, from
+the convert bench run by `signoff sim signoff/lpf.toml convert --corner C`
+on commit 7bcc98e with the extracted core, read by doc/convert_recovery.py.
+Times are from the start of the sample, interpolated between saved points
+that lie up to 3.8 us apart.
+
+| Figure                                  | tt, 27 C | ss_cold, -40 C | ff_hot, 85 C | Unit | Source    |
+|-----------------------------------------|----------|----------------|--------------|------|-----------|
+| Dip of OUT                              | 643      | 633            | 650          | mV   | extracted |
+| First back within 10 mV                 | 1.52     | 1.35           | 1.72         | us   | extracted |
+| Overshoot                               | 30.1     | 23.9           | 33.6         | mV   | extracted |
+| Within 10 mV from                       | 7.3      | 6.2            | 7.8          | us   | extracted |
+| Within 1 mV from                        | 13.3     | 12.2           | 13.1         | us   | extracted |
+
+lpf_fbf spreads the dip over 7 us before the pair sees it, so the loop holds
+OUT's mean at IN. The next table gives the held value's error against
 IN once the loop has settled, from the convert bench of the sign-off run of
 commit 44de416 and, for the 1 Hz range, from `make convert-slow` on the
 same commit, whose record of 1.2 s runs outside CI. Its runs at ss_cold and ff_hot did not

@@ -1236,6 +1236,11 @@ cut it from 35 mV to 29 mV but slowed the settling to 1 mV from 13.5 us to
 16 us, and was not kept. psrr reads 69.6 dB at tt (73.9 dB before), and
 buf_pm 74.7 to 77.5 deg.
 
+The kept design, with lpf_fbf on high_po (section 8.5), overshoots by 23.9
+to 33.6 mV and stays within 1 mV from 12.2 to 13.3 us after a sample (convert
+bench of commit 7bcc98e at tt, ss_cold and ff_hot, extracted core, read by
+doc/convert_recovery.py; datasheet, section 5).
+
 ### 8.5 False operating point of the feedback resistor
 
 The sign-off run of commit 321b179 voided the ac bench at ss_cold, 27 C
